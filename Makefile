@@ -11,7 +11,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch
@@ -22,3 +22,12 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# kit flip-flop that loads Y1 and Y2, copied out of the library so that a bench
+# does not spend 40 s loading every cell
+KITLIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+build/kit/%.spice: $(KITLIB)
+	@mkdir -p build/kit
+	awk '/^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' $< > $@
+	@grep -q '^\.ends' $@

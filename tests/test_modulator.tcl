@@ -1,0 +1,128 @@
+source tests/helpers.tcl
+source benches/modulator.tcl
+
+# behavioural 1-1 cascade written out as the bench's sampled data: x is the
+# input the data reports, drive the input the loop really sees
+proc write_loop {path args} {
+    array set opt {x 0.3 drive {} p 1.0 ga1 0.5 a2 0.25 u_offset 0.0 invert 0 clocks 282 vdd 1.8 step_scale 1.0}
+    array set opt $args
+    if {$opt(drive) eq ""} {
+        set opt(drive) $opt(x)
+    }
+    set fs 0.8
+    set v1 0.0; set v2 0.0
+    set states {}
+    for {set n 0} {$n < $opt(clocks)} {incr n} {
+        set y1 [expr {$v1 >= 0 ? 1 : -1}]
+        set y2 [expr {$v2 >= 0 ? 1 : -1}]
+        lappend states [list $v1 $v2 $y1 $y2]
+        set u [expr {$v1 / 0.5 - $y1 + $opt(u_offset)}]
+        set v1 [expr {$opt(p) * $v1 + $opt(ga1) * ($opt(drive) - $y1)}]
+        set v2 [expr {$v2 + $opt(a2) * ($u - $y2)}]
+    }
+    set step [expr {$opt(step_scale) / 5.12e6 / 20}]
+    set fh [open $path w]
+    for {set k 0} {$k < 20 * $opt(clocks)} {incr k} {
+        set n [expr {$k / 20}]
+        lassign [lindex $states $n] s1 s2
+        if {$n == 0} {
+            set q1 0.0; set q2 0.0
+        } else {
+            lassign [lindex $states [expr {$n - 1}]] - - b1 b2
+            if {$opt(invert)} {
+                set b1 [expr {-$b1}]
+            }
+            set q1 [expr {$b1 > 0 ? $opt(vdd) : 0.0}]
+            set q2 [expr {$b2 > 0 ? $opt(vdd) : 0.0}]
+        }
+        set values [list $opt(vdd) \
+            [expr {0.9 + $opt(x) * $fs / 2}] [expr {0.9 - $opt(x) * $fs / 2}] 1.3 0.5 \
+            [expr {0.9 + $s1 * $fs / 2}] [expr {0.9 - $s1 * $fs / 2}] \
+            [expr {0.9 + $s2 * $fs / 2}] [expr {0.9 - $s2 * $fs / 2}] $q1 $q2]
+        set line {}
+        set time [expr {$k * $step}]
+        foreach value $values {
+            append line [format "%.12e %.12e " $time $value]
+        }
+        puts $fh $line
+    }
+    close $fh
+    return $path
+}
+
+proc figures {path} {
+    return [modulator_figures $path 0.5 0.25 24 256]
+}
+
+proc test_ideal_loop_has_no_error {} {
+    set f [figures [write_loop [scratch_file ideal.dat] x 0.3]]
+    near [dict get $f dc_error_fs_pct] 0.0 0.01 "dc error"
+    near [dict get $f x_fs] 0.3 1e-9 "input"
+    near [dict get $f ones1_density] 0.65 0.005 "ones density"
+    near [dict get $f leak_mu] 0.0 1e-9 "leak"
+    near [dict get $f gain_ga1] 0.5 1e-9 "gain"
+}
+
+proc test_negative_input {} {
+    set f [figures [write_loop [scratch_file negative.dat] x -0.5]]
+    near [dict get $f dc_error_fs_pct] 0.0 0.01 "dc error"
+    near [dict get $f ones1_density] 0.25 0.005 "ones density"
+}
+
+proc test_one_percent_input_error {} {
+    set f [figures [write_loop [scratch_file offset.dat] x 0.30 drive 0.31]]
+    near [dict get $f dc_error1_fs_pct] 1.0 0.02 "stage-1 error"
+    near [dict get $f dc_error_fs_pct] 1.0 0.02 "dc error"
+}
+
+proc test_inverted_bitstream_is_caught {} {
+    set f [figures [write_loop [scratch_file inverted.dat] x 0.3 invert 1]]
+    if {[dict get $f dc_error_fs_pct] < 50} {
+        error "an inverted stage-1 bitstream gave only [dict get $f dc_error_fs_pct] %FS"
+    }
+}
+
+proc test_leak_fit {} {
+    set f [figures [write_loop [scratch_file leak.dat] x 0.2 p 0.99 ga1 0.49]]
+    near [dict get $f leak_mu] 0.01 1e-6 "leak"
+    near [dict get $f gain_ga1] 0.49 1e-6 "gain"
+}
+
+# the worst of the two stages, with the larger error in either stage
+proc test_worst_stage_either_order {} {
+    set f [figures [write_loop [scratch_file worst1.dat] x 0.30 drive 0.32 u_offset 0.01]]
+    near [dict get $f dc_error1_fs_pct] 2.0 0.05 "stage-1 error"
+    near [dict get $f dc_error2_fs_pct] 1.0 0.05 "stage-2 error"
+    near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
+    set f [figures [write_loop [scratch_file worst2.dat] x 0.30 drive 0.31 u_offset 0.02]]
+    near [dict get $f dc_error1_fs_pct] 1.0 0.05 "stage-1 error"
+    near [dict get $f dc_error2_fs_pct] 2.0 0.05 "stage-2 error"
+    near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
+}
+
+proc test_missing_file_fails {} {
+    fails {figures [scratch_file none.dat]} "no data file*" "a missing file"
+}
+
+proc test_garbled_line_fails {} {
+    set path [write_loop [scratch_file garbled.dat] x 0.3]
+    set fh [open $path a]
+    puts $fh "1.0e-6 0.9 nan"
+    close $fh
+    fails {figures $path} "*fields*" "a short line"
+    set fh [open $path r]; set text [read $fh]; close $fh
+    set fh [open $path w]; puts -nonewline $fh [string map {"e-07 1.8" "e-07 x1.8"} $text]; close $fh
+    fails {figures $path} "*not a number*" "a garbled number"
+}
+
+proc test_short_record_fails {} {
+    fails {figures [write_loop [scratch_file short.dat] x 0.3 clocks 200]} "*outside the data*" "a record cut short"
+}
+
+proc test_wrong_time_grid_fails {} {
+    fails {figures [write_loop [scratch_file grid.dat] x 0.3 step_scale 2.0]} "*expected*" "a record on another grid"
+}
+
+proc test_undecided_level_fails {} {
+    fails {measure::bits {0.0 0.9 1.8} 1.8} "*neither low nor high*" "a mid-rail decision"
+}
