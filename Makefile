@@ -31,3 +31,25 @@ build/kit/%.spice: $(KITLIB)
 	@mkdir -p build/kit
 	awk '/^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' $< > $@
 	@grep -q '^\.ends' $@
+
+# tests of the measurement scripts
+.PHONY: test typ corners model cal core flow datasheet
+
+test:
+	tclsh tests/run.tcl
+
+# whole modulator at tt, three DC inputs
+typ: netlists
+	signoff sim $(CONFIG) modulator --corner tt --at vin=-0.5,0,0.5
+
+# the same at one corner, with the stability, settling and wake-up benches
+CORNER_BENCHES := ota1_gain integ1_step integ1_loop integ2_loop startup
+
+corners: netlists
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --at vin=-0.5,0,0.5
+	for bench in $(CORNER_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+model cal core flow datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it. They worked
+concrete cases through the plan and kept only the faults that they could show. A second reading of
+the plan against the specification added four cases (S1 to S4). Every fix below is in the design.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A regular transmission gate passing 0.9 V at ss, -40 C, 1.7 V has both devices near
+       threshold with body effect (65 kOhm for a 4/8 um gate against 1.9 kOhm at tt). Top-plate,
+       summing-node, CMFB, input and v1 switches would all sit in that dead zone.
+     - critical
+     - The OTA input common mode VCMI is 0.5 V with a pfet_01v8_lvt input pair. Switches on the
+       VCMI side are NMOS alone. Mid-rail bottom-plate switches are low-threshold transmission
+       gates. Every switch is sized for Ron*C of at most 3 ns at ss_cold.
+     - switch_ron bench (own row, ss_cold); integ1_step, startup and function at ss_cold.
+   * - R2
+     - The DAC switches close 3 to 6 ns after the strobe, while a 1 mV decision may take 5 ns.
+       Cs1 would first go to the previous reference and reverse a 0.8 V step, and VREFP and VREFN
+       could share a path.
+     - major
+     - The latch holds both outputs low until it decides, and each DAC switch closes on phi2 and
+       its own decision.
+     - comp bench, decision time for 1 mV at every corner; clkgen bench, strobe and phase timing;
+       integ1_step timed from the decision.
+   * - R3
+     - With the strobe and the dither step on the same edge, the latch regenerates the imbalance
+       from before the step, so the effective dither is about 0.002 FS and k is never found.
+     - major
+     - The input is held at the fall of phi1e, the dither step follows, and the strobe comes 1.5
+       to 3 ns later from gleak_clkgen.
+     - comp bench, threshold shift with the real strobe timing at every corner (own row, 0.16 to
+       0.24 FS); cal_dither bench on the whole modulator at tt.
+   * - R4
+     - Treating E1 as white overstated the uncorrected leak by about 6 dB. The uncorrected output
+       also clears 60 dB, so a calibration that does nothing would pass.
+     - major
+     - Budget rebuilt from runs of the loop equations with a tone. The stage-1 OTA aims at 43 to
+       45 dB at every corner. The cal bench prints k against the model's leak.
+     - Pending: the model, the cal bench and the row on abs(k - mu) come with the calibration engine.
+   * - R5
+     - A 12-bit k stepped at its own LSB wanders by about 9e-4, and at mu = 5e-4 the 8192 clocks
+       hold too little information for 0.2 mu.
+     - major
+     - Accumulator with at least 22 fractional bits, geometric step from 2^-14 to 2^-21, updates
+       from about clock 512, target abs(k - mu) <= max(0.25 mu, 8e-4).
+     - Pending: logic bench and cal bench at mu = 5e-4, 1e-3, 4e-3 and 2e-2 over 10 seeds.
+   * - R6
+     - At exactly zero input the sign-sign fixed point lands 35 to 80 % above mu.
+     - major
+     - The CAL select samples VCM with a known imbalance of about 0.005 FS, and the model carries
+       the OTA input offset.
+     - Imbalance built into gleak_integ1. Pending: cal bench at input offsets of 0, +-1 and +-3 mV.
+   * - R7
+     - At the three DC inputs the loop locks into short patterns, so a wrong model parameter gives
+       the same ones count and the agreement row cannot see it.
+     - major
+     - The modulator bench fits p and g*a1 to the sampled v1 of the transistors by least squares.
+     - The modulator bench prints leak_mu and gain_ga1 now. Pending: the rows against the model.
+   * - R8
+     - A dither above a1/2 drives v2 to 1.44 FS, beyond the OTA's range.
+     - minor
+     - delta = 0.2 FS +- 20 %, calibration starting from reset.
+     - comp bench holds delta. Pending: the model prints the largest v1 and v2 during calibration.
+   * - R9
+     - Model parameters remade inside every bench add about 128 core-minutes to CI.
+     - minor
+     - The whole parameter set stays under one minute of simulation a corner.
+     - Pending with the model. CI prints its own time at the end of every run.
+   * - R10
+     - Regular minimum-length PMOS leak 99 nA/um at ff, 105 C. A clock generator with 50 um of
+       them would use half of the 10 uA power-down budget.
+     - major
+     - PMOS in the clock generator, gates, latches and mirrors are pfet_01v8_hvt or L >= 0.25 um.
+       pfet_01v8_lvt stands only where power-down leaves no voltage across it.
+     - powerdown bench at ff, 105 C.
+   * - S1
+     - Dropping wake and stopping CLK before the next rising edge leaves a registered en high, so
+       the analog blocks draw hundreds of microamps through the clock-stopped power-down.
+     - major
+     - en must clear asynchronously when wake is low, with its release synchronized to clk.
+     - Not built yet: the logic bench must stop clk before dropping wake and require en to fall.
+       Listed in signoff/pending.
+   * - S2
+     - One DITH bit cannot give plus, minus and no dither. With low meaning none, the dither is
+       only +-0.1 FS about its centre, and with low meaning minus both comparators carry a
+       0.2 FS offset in conversion.
+     - major
+     - gleak_comp has a dither enable (DEN), driven by CAL in stage 1 and tied low in stage 2.
+       delta is the shift from the undithered threshold.
+     - comp bench, shifts for DITH high, DITH low and DEN low at every corner (own rows).
+   * - S3
+     - With cal rising one clock after rst_int falls, a live sample at +0.5 FS moves v1 to about
+       0.25 FS, beyond the reach of a 0.16 FS dither, and k is never measured.
+     - major
+     - CAL rises at least one clock before RST falls.
+     - cal_dither bench runs that sequence with +0.5 FS at the input. Not built yet in the logic
+       and the model's cal bench. Listed in signoff/pending.
+   * - S4
+     - The stage-1 gain, settling and phase margin rows are binding on the extracted layout, but a
+       configuration of kind models judges the schematic, whose estimated wire loads can be lighter
+       than the routed capacitor array.
+     - major
+     - A configuration of kind analog for the drawn stage-1 integrator will hold these three
+       limits on its extracted netlist at all four corners.
+     - Not built yet: listed in signoff/pending until the drawn core runs.
+
+Budgets that the review recomputed and found to close are not repeated here: settling, kT/C and
+OTA noise, capacitor mismatch, switching current, output swing and the stage-2 gain.
