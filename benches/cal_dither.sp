@@ -59,12 +59,13 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .save v(vdd) v(dith) v(q1)
-.tran {tclk/20} {tstop} 0 2n
+.tran {tclk/20} {tstop}
 
 .control
 run
 rusage all
 linearize v(vdd) v(dith) v(q1)
 wrdata cal_dither.dat v(vdd) v(dith) v(q1)
+quit
 .endc
 .end

@@ -55,14 +55,16 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .save v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2) i(vdd)
-.tran {tclk/20} {tstop} 0 2n
-.
+.tran {tclk/20} {tstop}
+.csparam tfirst={nreset*tclk} tlast={(nreset+nmeas)*tclk}
 .control
 run
 rusage all
+meas tran idd_avg avg i(vdd) from=$&tfirst to=$&tlast
 let idd_ua = -idd_avg*1e6
 print idd_ua
 linearize v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2)
 wrdata modulator.dat v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2)
+quit
 .endc
 .end

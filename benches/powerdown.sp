@@ -54,11 +54,12 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 .option method=gear reltol=1e-4 abstol=1e-12
 .save i(vdd)
 .tran 10n 3u 0 20n
-.meas tran idd_avg avg i(vdd) from=2u to=3u
 
 .control
 run
+meas tran idd_avg avg i(vdd) from=2u to=3u
 let idd_ua = -idd_avg*1e6
 print idd_ua
+quit
 .endc
 .end

@@ -52,12 +52,13 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .save v(vdd) v(xmod.vbn) v(xmod.vbnc) v(xmod.vbp) v(xmod.vbpc) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m)
-.tran {tclk/20} {nclocks*tclk} 0 2n
+.tran {tclk/20} {nclocks*tclk}
 
 .control
 run
 rusage all
 linearize v(vdd) v(xmod.vbn) v(xmod.vbnc) v(xmod.vbp) v(xmod.vbpc) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m)
 wrdata startup.dat v(vdd) v(xmod.vbn) v(xmod.vbnc) v(xmod.vbp) v(xmod.vbpc) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m)
+quit
 .endc
 .end
