@@ -64,7 +64,7 @@ xyp yl y vaux vaux sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad=0.1856 as=0
 cwy y 0 5f
 
 .control
-save d db y strb vdd i(vdd)
+save d db y strb vdd i(vdd) xdut.tail
 op
 let tail = v(xdut.tail)
 echo "tail_v = $&tail"
@@ -141,7 +141,7 @@ let base = thr[0]
 set basev = "$&base"
 alter vinp dc = 0.9 + $basev / 2
 alter vinm dc = 0.9 - $basev / 2
-tran 50p 800n 0 200p
+tran 50p 980n 0 200p
 let tper = 195.3125e-9
 let wrong = 0
 let worst = 0
@@ -163,11 +163,9 @@ while n lt 5
     let lose = v(d)
   end
   let vwin = -1
-  let vlose = 2
   let losemax = 2
   meas tran tdec trig v(strb) val=$vh rise=1 td=$ts targ win val=$vh rise=1 td=$ts > /dev/null
   meas tran vwin find win at=$tc > /dev/null
-  meas tran vlose find lose at=$tc > /dev/null
   meas tran losemax max lose from=$ts to=$tc > /dev/null
   if (tdec le 0) | (vwin lt $vh) | (losemax gt $vh)
     let wrong = wrong + 1
@@ -175,8 +173,10 @@ while n lt 5
   if tdec gt worst
     let worst = tdec
   end
+  let thold = tstart + tper - 1e-9
+  set th = "$&thold"
   let yend = -1
-  meas tran yend find v(y) at=$tc > /dev/null
+  meas tran yend find v(y) at=$th > /dev/null
   if (n = 1) | (n = 3)
     if yend lt $vh
       let wrong = wrong + 1
