@@ -1,0 +1,125 @@
+ota1_gain: stage-1 ota dc gain inside gleak_integ1, with gleak_bias
+* The integrator runs clocked at zero input while the bench drives the
+* decisions so that v1 steps through +0.4, 0 and -0.4 V.  At the end of
+* phi1 everything has settled and the summing nodes are isolated, so the
+* ota gain is -d(v1)/d(vsum) between those levels.  The smaller of the two
+* half-range gains is printed.
+
+.param per=195.3125n
+.param tr=0.5n
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrail rail 0 {vdd}
+ibias rail ibias 10u
+rbias rail ibias 10meg
+vcm0 vcm0 0 0.9
+rcm vcm0 vcm 50
+ccm vcm 0 100p
+vcmi0 vcmi0 0 0.5
+rcmi vcmi0 vcmi 50
+ccmi vcmi 0 100p
+vrp0 vrp0 0 1.3
+rrp vrp0 vrefp 50
+crp vrefp 0 100p
+vrn0 vrn0 0 0.5
+rrn vrn0 vrefn 50
+crn vrefn 0 100p
+
+* input at common mode through the source impedance
+rinp vcm0 vinp 500
+cinp vinp 0 20p
+rinm vcm0 vinm 500
+cinm vinm 0 20p
+
+* clocks: phi1 1.5 to 96 ns, phi1e falls at 94.5 ns, phi2 99 to 193.8 ns,
+* phi2e falls at 192.3 ns, decisions 5 ns after the strobe at 96.5 ns
+vp1 p1s 0 pulse(0 {vdd} 1.5n {tr} {tr} 94n {per})
+vp1b p1bs 0 pulse({vdd} 0 1.5n {tr} {tr} 94n {per})
+vp1e p1es 0 pulse(0 {vdd} 1.5n {tr} {tr} 92.5n {per})
+vp1eb p1ebs 0 pulse({vdd} 0 1.5n {tr} {tr} 92.5n {per})
+vp2 p2s 0 pulse(0 {vdd} 99n {tr} {tr} 94.3n {per})
+vp2b p2bs 0 pulse({vdd} 0 99n {tr} {tr} 94.3n {per})
+vp2e p2es 0 pulse(0 {vdd} 99n {tr} {tr} 92.8n {per})
+vp2eb p2ebs 0 pulse({vdd} 0 99n {tr} {tr} 92.8n {per})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1e p1es p1e 100
+rp1eb p1ebs p1eb 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp2e p2es p2e 100
+rp2eb p2ebs p2eb 100
+
+* logic: enable at 0, reset for 12 clocks, then decisions in a period of
+* four clocks (dm, dp, dp, dm), each held from 101.5 ns to the next phi1
+ven ens 0 pwl(0 0 20n 0 20.5n {vdd})
+ren ens en 100
+vrst rsts 0 pwl(0 {vdd} {12*per} {vdd} {12*per+tr} 0)
+rrst rsts rst 100
+vcal cals 0 0
+rcal cals cal 100
+vdm1 dms dmx pulse(0 {vdd} {12*per+101.5n} {tr} {tr} {per-101n} {4*per})
+vdm2 dmx 0 pulse(0 {vdd} {15*per+101.5n} {tr} {tr} {per-101n} {4*per})
+rdm dms dm 100
+vdp1 dps dpx pulse(0 {vdd} {13*per+101.5n} {tr} {tr} {2*per-101n} {4*per})
+vdp2 dpx 0 0
+rdp dps dp 100
+
+xbias ibias en vbn vbnc vbp vbpc vdd vss gleak_bias
+xdut vinp vinm vcm vcmi vrefp vrefn outp outm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dm cal rst en
++ vbn vbnc vbp vbpc vdd vss gleak_integ1
+
+* load: comparator input and stage-2 sampling capacitor, switched by phase
+xccp outp vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+xccm outm vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+xlp1 ltp lbp sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xlp2 ltp lbp sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xlm1 ltm lbm sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xlm2 ltm lbm sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xltp ltp p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xltm ltm p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlpn lbp p1 outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlpp lbp p1b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xlmn lbm p1 outm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlmp lbm p1b outm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xlvpn lbp p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlvpp lbp p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+xlvmn lbm p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xlvmp lbm p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+
+.option reltol=1e-5 abstol=1e-13 vntol=1e-7 method=gear
+.save v(outp) v(outm) v(xdut.sp) v(xdut.sm) v(xdut.cmc) v(vbn) v(vbp) v(vbnc) v(vbpc) i(vdd)
+
+.control
+tran 0.2n 3906.25n 0 0.5n
+let v1 = v(outp) - v(outm)
+let vs = v(xdut.sp) - v(xdut.sm)
+let vo = (v(outp) + v(outm)) / 2
+
+* end of phi1 in clocks 17 (v1 = +0.4 V), 18 (0) and 19 (-0.4 V)
+meas tran vohi find v1 at=3413.3125n
+meas tran vshi find vs at=3413.3125n
+meas tran vomid find v1 at=3608.6250n
+meas tran vsmid find vs at=3608.6250n
+meas tran volo find v1 at=3803.9375n
+meas tran vslo find vs at=3803.9375n
+meas tran vcm_out find vo at=3608.6250n
+meas tran cmc find v(xdut.cmc) at=3608.6250n
+print vohi vomid volo vshi vsmid vslo vcm_out cmc
+let gain_up = -(vohi - vomid) / (vshi - vsmid)
+let gain_down = -(vomid - volo) / (vsmid - vslo)
+let gain = min(gain_up, gain_down)
+if gain > 0
+  let dc_gain_db = 20 * log10(gain)
+  let up_db = 20 * log10(gain_up)
+  let down_db = 20 * log10(gain_down)
+  echo "gain_up_db = $&up_db"
+  echo "gain_down_db = $&down_db"
+  echo "dc_gain_db = $&dc_gain_db"
+else
+  echo "ota1_gain: gain measurement failed"
+end
+.endc
+.end
