@@ -59,14 +59,15 @@ rp2b p2bs p2b 100
 rp2e p2es p2e 100
 rp2eb p2ebs p2eb 100
 
-* logic: enable at 20 ns, reset held through the transient, dp for the ac
+* logic: enable at 20 ns, reset held through the transient, dp in every
+* phi2 so that cs refreshes the summing-node common mode
 ven ens 0 dc {vdd} pwl(0 0 20n 0 20.5n {vdd})
 ren ens en 100
 vrst rsts 0 dc 0 pwl(0 {vdd} 1 {vdd})
 rrst rsts rst 100
 vcal cals 0 0
 rcal cals cal 100
-vdp dps 0 dc {vdd} pwl(0 0 1 0)
+vdp dps 0 dc {vdd} pulse(0 {vdd} 101.5n {tr} {tr} {per-101n} {per})
 rdp dps dp 100
 vdm dms 0 0
 rdm dms dm 100

@@ -50,12 +50,13 @@ vp2e p2es 0 pwl(0.00n 0 99.00n 0 99.50n {vdd} 192.30n {vdd} 192.80n 0 294.31n 0 
 rp2e p2es p2e 100
 vp2eb p2ebs 0 pwl(0.00n {vdd} 99.00n {vdd} 99.50n 0 192.30n 0 192.80n {vdd} 294.31n {vdd} 294.81n 0 387.61n 0 388.11n {vdd} 489.62n {vdd} 490.12n 0 582.92n 0 583.42n {vdd} 684.94n {vdd} 685.44n 0 778.24n 0 778.74n {vdd} 880.25n {vdd} 880.75n 0 973.55n 0 974.05n {vdd} 1075.56n {vdd} 1076.06n 0 1168.86n 0 1169.36n {vdd} 1270.88n {vdd} 1271.38n 0 1364.17n 0 1364.67n {vdd} 1466.19n {vdd} 1466.69n 0 1559.49n 0 1559.99n {vdd} 1661.50n {vdd} 1662.00n 0 1754.80n 0 1755.30n {vdd} 1856.81n {vdd} 1857.31n 0 1950.11n 0 1950.61n {vdd} 2052.12n {vdd} 2052.62n 0 2145.43n 0 2145.93n {vdd} 2247.44n {vdd} 2247.94n 0 2340.74n 0 2341.24n {vdd} 2442.75n {vdd} 2443.25n 0 2536.05n 0 2536.55n {vdd} 2638.06n {vdd} 2638.56n 0 3131.36n 0 3131.86n {vdd})
 rp2eb p2ebs p2eb 100
-vdp dps 0 pwl(0.00n 0 2445.25n 0 2445.75n {vdd} 2540.56n {vdd} 2541.06n 0)
+vdp dps 0 pwl(0.00n 0 101.50n 0 102.00n {vdd} 196.81n {vdd} 197.31n 0 296.81n 0 297.31n {vdd} 392.12n {vdd} 392.62n 0 492.12n 0 492.62n {vdd} 587.44n {vdd} 587.94n 0 687.44n 0 687.94n {vdd} 782.75n {vdd} 783.25n 0 882.75n 0 883.25n {vdd} 978.06n {vdd} 978.56n 0 1078.06n 0 1078.56n {vdd} 1173.38n {vdd} 1173.88n 0 1273.38n 0 1273.88n {vdd} 1368.69n {vdd} 1369.19n 0 1468.69n 0 1469.19n {vdd} 1564.00n {vdd} 1564.50n 0 1664.00n 0 1664.50n {vdd} 1759.31n {vdd} 1759.81n 0 1859.31n 0 1859.81n {vdd} 1954.62n {vdd} 1955.12n 0 2054.62n 0 2055.12n {vdd} 2149.94n {vdd} 2150.44n 0 2249.94n 0 2250.44n {vdd} 2345.25n {vdd} 2345.75n 0 2445.25n 0 2445.75n {vdd} 2540.56n {vdd} 2541.06n 0)
 rdp dps dp 100
 vdm dms 0 pwl(0.00n 0 2640.56n 0 2641.06n {vdd} 3135.88n {vdd} 3136.38n 0)
 rdm dms dm 100
 
-* logic: enable at 20 ns, reset for 12 clocks
+* logic: enable at 20 ns, reset for 12 clocks with dp as a comparator would
+* give at v1 = 0, so that cs refreshes the summing-node common mode
 ven ens 0 pwl(0 0 20n 0 20.5n {vdd})
 ren ens en 100
 vrst rsts 0 pwl(0 {vdd} 2343.75n {vdd} 2344.25n 0)

@@ -52,8 +52,10 @@ rp2b p2bs p2b 100
 rp2e p2es p2e 100
 rp2eb p2ebs p2eb 100
 
-* logic: enable at 0, reset for 12 clocks, then decisions in a period of
-* four clocks (dm, dp, dp, dm), each held from 101.5 ns to the next phi1
+* logic: enable at 20 ns, reset for 12 clocks with dp as a comparator would
+* give at v1 = 0 (cs then refreshes the summing-node common mode), then
+* decisions in a period of four clocks (dm, dp, dp, dm), each held from
+* 101.5 ns to the next phi1
 ven ens 0 pwl(0 0 20n 0 20.5n {vdd})
 ren ens en 100
 vrst rsts 0 pwl(0 {vdd} {12*per} {vdd} {12*per+tr} 0)
@@ -64,7 +66,7 @@ vdm1 dms dmx pulse(0 {vdd} {12*per+101.5n} {tr} {tr} {per-101n} {4*per})
 vdm2 dmx 0 pulse(0 {vdd} {15*per+101.5n} {tr} {tr} {per-101n} {4*per})
 rdm dms dm 100
 vdp1 dps dpx pulse(0 {vdd} {13*per+101.5n} {tr} {tr} {2*per-101n} {4*per})
-vdp2 dpx 0 0
+vdp2 dpx 0 pwl(0 0 101.50n 0 102.00n {vdd} 196.81n {vdd} 197.31n 0 296.81n 0 297.31n {vdd} 392.12n {vdd} 392.62n 0 492.12n 0 492.62n {vdd} 587.44n {vdd} 587.94n 0 687.44n 0 687.94n {vdd} 782.75n {vdd} 783.25n 0 882.75n 0 883.25n {vdd} 978.06n {vdd} 978.56n 0 1078.06n 0 1078.56n {vdd} 1173.38n {vdd} 1173.88n 0 1273.38n 0 1273.88n {vdd} 1368.69n {vdd} 1369.19n 0 1468.69n 0 1469.19n {vdd} 1564.00n {vdd} 1564.50n 0 1664.00n 0 1664.50n {vdd} 1759.31n {vdd} 1759.81n 0 1859.31n 0 1859.81n {vdd} 1954.62n {vdd} 1955.12n 0 2054.62n 0 2055.12n {vdd} 2149.94n {vdd} 2150.44n 0 2249.94n 0 2250.44n {vdd} 2345.25n {vdd} 2345.75n 0)
 rdp dps dp 100
 
 xbias ibias en vbn vbnc vbp vbpc vdd vss gleak_bias
