@@ -17,6 +17,7 @@ integ1_loop: stage-1 integrator loop gain and phase margin in phi2
 .param tr=0.5n
 * supplies and references
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 vrail rail 0 {vdd}
 ibias rail ibias 10u
@@ -72,7 +73,7 @@ rdp dps dp 100
 vdm dms 0 0
 rdm dms dm 100
 
-xbias ibias en vbn vbnc vbp vbpc vdd vss gleak_bias
+xbias ibias en vbn vbnc vbp vbpc vddb vss gleak_bias
 xdut vinp vinm vcm vcmi vrefp vrefn outp outm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dm cal rst en
 + vbn vbnc vbp vbpc vdd vss gleak_integ1
 
@@ -108,7 +109,7 @@ xlvmp lbm p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.3
 
 
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
-.save v(cfval) v(outp) v(outm) v(xdut.cmc) v(xdut.sp) v(xdut.sm) v(vbn) v(vbp) v(vbnc) v(vbpc) v(xdut.tail) v(xdut.fp) v(xdut.up)
+.save i(vdd) v(cfval) v(outp) v(outm) v(xdut.cmc) v(xdut.sp) v(xdut.sm) v(vbn) v(vbp) v(vbnc) v(vbpc) v(xdut.tail) v(xdut.fp) v(xdut.up)
 
 .control
 tran 0.5n 2734.3750n 0 0.5n
@@ -145,6 +146,8 @@ end
 op
 let vocm_op = (v(outp) + v(outm)) / 2
 let vdiff_op = v(outp) - v(outm)
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
 let cf = v(cfval)
 set cfv = "$&cf"
 echo "cf_pf = $&cf"

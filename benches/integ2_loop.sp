@@ -17,6 +17,7 @@ integ2_loop: stage-2 integrator loop gain and phase margin in phi2
 .param tr=0.5n
 * supplies and references
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 vrail rail 0 {vdd}
 ibias rail ibias 10u
@@ -73,7 +74,7 @@ vdm dms 0 0
 rd1m dms d1m 100
 rd2m dms d2m 100
 
-xbias ibias en vbn vbnc vbp vbpc vdd vss gleak_bias
+xbias ibias en vbn vbnc vbp vbpc vddb vss gleak_bias
 xdut vinp vinm vcm vcmi vrefp vrefn outp outm p1 p1b p1e p1eb p2 p2b p2e p2eb d1p d1m d2p d2m rst en
 + vbn vbnc vbp vbpc vdd vss gleak_integ2
 
@@ -94,7 +95,7 @@ xccp outp vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
 xccm outm vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
 
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
-.save v(cfval) v(outp) v(outm) v(xdut.cmc) v(xdut.sp) v(xdut.sm) v(vbn) v(vbp) v(vbnc) v(vbpc) v(xdut.tail) v(xdut.fp) v(xdut.up)
+.save i(vdd) v(cfval) v(outp) v(outm) v(xdut.cmc) v(xdut.sp) v(xdut.sm) v(vbn) v(vbp) v(vbnc) v(vbpc) v(xdut.tail) v(xdut.fp) v(xdut.up)
 
 .control
 tran 0.5n 2734.3750n 0 0.5n
@@ -131,6 +132,8 @@ end
 op
 let vocm_op = (v(outp) + v(outm)) / 2
 let vdiff_op = v(outp) - v(outm)
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
 let cf = v(cfval)
 set cfv = "$&cf"
 echo "cf_pf = $&cf"
