@@ -56,7 +56,7 @@ C {lab_pin.sym} 20 760 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 730 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {unit, 10 uA into the pmos diode} 40 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 730 0 0 {name=MP1C W=16 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 700 0 0 {name=l29 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 380 700 0 0 {name=l29 sig_type=std_logic lab=CS1}
 C {lab_pin.sym} 340 730 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 380 760 0 0 {name=l31 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 730 0 0 {name=l32 sig_type=std_logic lab=VDD}
@@ -64,7 +64,7 @@ T {quarter density as the ota cascodes} 400 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 730 0 0 {name=MP1 W=4 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 700 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 730 0 0 {name=l34 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 740 760 0 0 {name=l35 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 740 760 0 0 {name=l35 sig_type=std_logic lab=CS1}
 C {lab_pin.sym} 740 730 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {pmos unit 4/1} 760 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1080 730 0 0 {name=MOFFP1 W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -94,11 +94,11 @@ T {hvt, vbpc to vdd in power-down} 760 975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1130 0 0 {name=MP3 W=4 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1100 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1130 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 1160 0 0 {name=l55 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 20 1160 0 0 {name=l55 sig_type=std_logic lab=CS3}
 C {lab_pin.sym} 20 1130 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {unit, 10 uA} 40 1175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1130 0 0 {name=MP3C W=16 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1100 0 0 {name=l57 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 380 1100 0 0 {name=l57 sig_type=std_logic lab=CS3}
 C {lab_pin.sym} 340 1130 0 0 {name=l58 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 380 1160 0 0 {name=l59 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 380 1130 0 0 {name=l60 sig_type=std_logic lab=VDD}
@@ -131,12 +131,12 @@ C {capa.sym} 1080 1330 0 0 {name=CWVBPC m=1 value=5f}
 C {lab_pin.sym} 1080 1300 0 0 {name=l75 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1080 1360 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {wire load} 1120 1375 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1330 0 0 {name=CWP1 m=1 value=5f}
-C {lab_pin.sym} 1440 1300 0 0 {name=l77 sig_type=std_logic lab=P1}
+C {capa.sym} 1440 1330 0 0 {name=CWCS1 m=1 value=5f}
+C {lab_pin.sym} 1440 1300 0 0 {name=l77 sig_type=std_logic lab=CS1}
 C {lab_pin.sym} 1440 1360 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {wire load} 1480 1375 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1330 0 0 {name=CWP3 m=1 value=5f}
-C {lab_pin.sym} 1800 1300 0 0 {name=l79 sig_type=std_logic lab=P3}
+C {capa.sym} 1800 1330 0 0 {name=CWCS3 m=1 value=5f}
+C {lab_pin.sym} 1800 1300 0 0 {name=l79 sig_type=std_logic lab=CS3}
 C {lab_pin.sym} 1800 1360 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {wire load} 1840 1375 0 0 0.2 0.2 {}
 C {capa.sym} 0 1530 0 0 {name=CWENB m=1 value=5f}
