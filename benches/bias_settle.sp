@@ -55,6 +55,8 @@ set worst = 0
 foreach node vbn vbnc vbp vbpc
   meas tran fin find v($node) at=3u
   let err = abs(v($node) - fin)
+  * a failed measure keeps its old value, so a miss reads as 1 s and fails
+  let tout = 1
   meas tran tout when err=10m fall=last
   let t_us = (tout - 200n) * 1e6
   echo "{$node}_settle_us = $&t_us"
