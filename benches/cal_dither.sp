@@ -57,9 +57,10 @@ xmod vdd 0 vinp vinm vcm vcmi vrefp vrefn ibias clk en rst cal dith y1 y2 gleak_
 xff1 clk y1 0 0 vdig vdig q1 sky130_fd_sc_hd__dfxtp_1
 xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
-* trtol=30 with KLU: over 20 clocks at tt the sampled v1 and v2 stayed within 0.1 mV
-* of a run at the default trtol of 7, in a quarter of the time
-.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=30
+* trtol=15 with KLU halves the run. At +0.5 FS and tt its stage-2 DC error was 0.054 %FS
+* against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
+* 1.7 mV a clock in v2
+.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
 .save v(vdd) v(dith) v(q1)
 .tran {tclk/20} {tstop}
 
