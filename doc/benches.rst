@@ -1,0 +1,93 @@
+Testbenches
+===========
+
+Every bench is a plain ngspice deck in ``benches/``. Block benches instantiate one leaf cell, or
+a cell with the bias generator and its real loads. The modulator, startup, powerdown and
+cal_dither benches instantiate ``gleak_mod`` with every block as transistors and a kit
+``sky130_fd_sc_hd__dfxtp_1`` on each of Y1 and Y2. Sources follow one rule throughout: the input
+through 500 Ohm and 20 pF a side, references and common modes through 50 Ohm with 100 pF, clocks
+and logic through 100 Ohm with 0.5 ns edges, and IBIAS from 10 uA with 10 MOhm beside it on a rail
+of its own. The flip-flops have a supply of their own, so that the supply current is the IP's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Method
+     - Time
+   * - ota1_gain
+     - dc_gain_db
+     - gleak_bias with gleak_integ1 in a clocked transient. The gain is the ratio of the settled
+       output difference to the settled summing-node difference at two output levels.
+     - 30 s
+   * - integ1_step
+     - settle_ns
+     - a 0.5 V differential output step in one phi2, timed from the decision edge to 0.1 %
+     - 26 s
+   * - integ1_loop, integ2_loop
+     - pm_deg
+     - return ratio of the input pair in the phi2 configuration, from two AC runs. A transient
+       settles the CMFB first, and its node and the summing nodes are then held through 1 GOhm.
+     - 18 s, 16 s
+   * - ratio1
+     - a1
+     - one clock of charge transfer; signoff runs 30 fixed-seed mismatch samples at tt
+     - 21 s a sample
+   * - switch_ron
+     - ron_c_ns
+     - operating points of every switch at its signal level, times its capacitor
+     - 4 s
+   * - bias_settle
+     - settle_us
+     - gleak_bias loaded by both integrators, from EN rising
+     - 6 s
+   * - comp
+     - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
+     - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
+       run at 1 mV either side of the threshold
+     - 12 s
+   * - clkgen
+     - gap, early phase, strobe, skew and current figures
+     - 8 clocks, then power-down with CLK held low
+     - 12 s
+   * - modulator
+     - idd_ua, dc_error_fs_pct, leak_mu, gain_ga1
+     - 24 clocks of wake-up with RST high, then 256 measured clocks at one DC input
+     - 635 s at tt
+   * - startup
+     - settle_us
+     - EN rises one clock after the clock starts, with RST high for 40 clocks
+     - 103 s at tt
+   * - powerdown
+     - idd_ua
+     - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
+     - 10 s
+   * - cal_dither
+     - dither_agree_pct
+     - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
+       input, 64 clocks
+     - 259 s at tt
+
+The times are wall times of ``signoff sim`` on this machine, the four corners run in parallel for
+the block benches and the analysis time of one run for the modulator-level benches.
+
+Measurements
+------------
+
+The modulator-level benches write their nodes on a grid of 20 points a clock, and Tcl scripts in
+``benches/`` read them. Integrator states are taken at 0.4 of each clock, in phi1, and each
+decision from its flip-flop one clock later.
+
+The DC error of stage 1 is the input that its bitstream and its integrator's end states give,
+mean(y1) + (v1[N] - v1[0]) / (a1 N), less the measured input. Stage 2 is held against -E1 =
+v1/a1 - y1 in the same way, with a2. The figure is the larger of the two, so that it shows
+analog error and not the window's quantization residue. The bench also fits
+v1[n+1] = p v1[n] + g a1 (x - y1[n]) by least squares and prints the leak 1 - p and g a1.
+
+Settling in the startup bench is the latest time after which every bias output and both output
+common modes stay within 10 mV of their last value, with that settled tail lasting at least 2 us.
+
+``make test`` runs the tests of these scripts. They feed each script records with a known answer
+(an ideal loop, a leaky one, a 1 % input error, an inverted bitstream, each stage the worse in
+turn) and garbled, short, mis-gridded and missing records, which must fail.
