@@ -61,14 +61,14 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 * against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
 * 1.7 mV a clock in v2
 .option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
-.save v(vdd) v(dith) v(q1)
+.save v(vdd) v(dith) v(y1) v(q1)
 .tran {tclk/20} {tstop}
 
 .control
 run
 rusage all
-linearize v(vdd) v(dith) v(q1)
-wrdata cal_dither.dat v(vdd) v(dith) v(q1)
+linearize v(vdd) v(dith) v(y1) v(q1)
+wrdata cal_dither.dat v(vdd) v(dith) v(y1) v(q1)
 quit
 .endc
 .end

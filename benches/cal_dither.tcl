@@ -4,20 +4,22 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
 # share of calibration clocks whose stage-1 decision follows the dither sign;
-# the flip-flop shows decision n during clock n+1
+# Y1 holds decision n through phi1 of clock n+1, where the flip-flop takes it
 proc dither_figures {path first count} {
-    set columns [measure::read_wrdata $path 3]
-    lassign $columns times vdd dith q1
+    set columns [measure::read_wrdata $path 4]
+    lassign $columns times vdd dith out1 q1
     measure::check_grid $times
     set supply [measure::mean $vdd]
 
-    set signs {}; set levels {}
+    set signs {}; set levels {}; set flops {}
     for {set n $first} {$n < $first + $count} {incr n} {
         lappend signs [measure::at_clock $dith $n 0.4]
-        lappend levels [measure::at_clock $q1 [expr {$n + 1}] 0.4]
+        lappend levels [measure::at_clock $out1 [expr {$n + 1}] 0.4]
+        lappend flops [measure::at_clock $q1 [expr {$n + 1}] 0.4]
     }
     set signs [measure::bits $signs $supply]
     set decisions [measure::bits $levels $supply]
+    set misses [measure::differences $decisions [measure::bits $flops $supply]]
 
     set agree 0; set ones 0; set dither_ones 0
     foreach sign $signs decision $decisions {
@@ -34,7 +36,8 @@ proc dither_figures {path first count} {
     return [dict create \
         dither_agree_pct [expr {100.0 * $agree / $count}] \
         ones1_density [expr {double($ones) / $count}] \
-        dither_density [expr {double($dither_ones) / $count}]]
+        dither_density [expr {double($dither_ones) / $count}] \
+        flop_misses $misses]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

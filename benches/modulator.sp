@@ -57,7 +57,7 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 * against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
 * 1.7 mV a clock in v2
 .option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
-.save v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2) i(vdd)
+.save v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(y1) v(y2) v(q1) v(q2) i(vdd)
 .tran {tclk/20} {tstop}
 .csparam tfirst={nreset*tclk} tlast={(nreset+nmeas)*tclk}
 .control
@@ -66,8 +66,8 @@ rusage all
 meas tran idd_avg avg i(vdd) from=$&tfirst to=$&tlast
 let idd_ua = -idd_avg*1e6
 print idd_ua
-linearize v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2)
-wrdata modulator.dat v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(q1) v(q2)
+linearize v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(y1) v(y2) v(q1) v(q2)
+wrdata modulator.dat v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(y1) v(y2) v(q1) v(q2)
 quit
 .endc
 .end

@@ -9,13 +9,14 @@ set nreset 24
 set nmeas 256
 
 proc modulator_figures {path a1 a2 nreset nmeas} {
-    set columns [measure::read_wrdata $path 11]
-    lassign $columns times vdd vinp vinm vrefp vrefn v1p v1m v2p v2m q1 q2
+    set columns [measure::read_wrdata $path 13]
+    lassign $columns times vdd vinp vinm vrefp vrefn v1p v1m v2p v2m out1 out2 q1 q2
     measure::check_grid $times
 
-    # integrator states in phi1, decisions from the flip-flops one clock later
+    # integrator states in phi1; Y1 and Y2 hold each decision until the next one,
+    # so decision n is read in phi1 of clock n+1, as the flip-flops take it
     set last [expr {$nreset + $nmeas}]
-    set fs {}; set x {}; set v1 {}; set v2 {}; set level1 {}; set level2 {}
+    set fs {}; set x {}; set v1 {}; set v2 {}; set level1 {}; set level2 {}; set flop1 {}; set flop2 {}
     for {set n $nreset} {$n <= $last} {incr n} {
         set scale [expr {[measure::at_clock $vrefp $n 0.4] - [measure::at_clock $vrefn $n 0.4]}]
         if {$scale <= 0} {
@@ -26,13 +27,16 @@ proc modulator_figures {path a1 a2 nreset nmeas} {
         lappend v2 [expr {([measure::at_clock $v2p $n 0.4] - [measure::at_clock $v2m $n 0.4]) / $scale}]
         if {$n < $last} {
             lappend x [expr {([measure::at_clock $vinp $n 0.4] - [measure::at_clock $vinm $n 0.4]) / $scale}]
-            lappend level1 [measure::at_clock $q1 [expr {$n + 1}] 0.4]
-            lappend level2 [measure::at_clock $q2 [expr {$n + 1}] 0.4]
+            lappend level1 [measure::at_clock $out1 [expr {$n + 1}] 0.4]
+            lappend level2 [measure::at_clock $out2 [expr {$n + 1}] 0.4]
+            lappend flop1 [measure::at_clock $q1 [expr {$n + 1}] 0.4]
+            lappend flop2 [measure::at_clock $q2 [expr {$n + 1}] 0.4]
         }
     }
     set supply [measure::mean [lrange $vdd 1 end]]
     set y1 [measure::bits $level1 $supply]
     set y2 [measure::bits $level2 $supply]
+    set misses [expr {[measure::differences $y1 [measure::bits $flop1 $supply]] + [measure::differences $y2 [measure::bits $flop2 $supply]]}]
 
     # stage 1 against the input, stage 2 against -E1 = v1/a1 - y1
     set xmean [measure::mean $x]
@@ -59,6 +63,7 @@ proc modulator_figures {path a1 a2 nreset nmeas} {
         ones1_density [expr {double($ones) / $nmeas}] \
         leak_mu [expr {1.0 - $p}] \
         gain_ga1 $ga1 \
+        flop_misses $misses \
         fs_v [measure::mean $fs]]
 }
 

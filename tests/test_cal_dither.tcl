@@ -10,7 +10,8 @@ proc write_dither {path signs decisions} {
         set t [expr {$k / 5.12e6 / 20}]
         set sign [lindex $signs [expr {min($n, [llength $signs] - 1)}]]
         set decision [expr {$n == 0 ? -1 : [lindex $decisions [expr {$n - 1}]]}]
-        puts $fh [format "%.12e 1.8 %.12e %.1f %.12e %.1f" $t $t [expr {$sign > 0 ? 1.8 : 0.0}] $t [expr {$decision > 0 ? 1.8 : 0.0}]]
+        set level [expr {$decision > 0 ? 1.8 : 0.0}]
+        puts $fh [format "%.12e 1.8 %.12e %.1f %.12e %.1f %.12e %.1f" $t $t [expr {$sign > 0 ? 1.8 : 0.0}] $t $level $t $level]
     }
     close $fh
     return $path

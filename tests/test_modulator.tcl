@@ -4,7 +4,7 @@ source benches/modulator.tcl
 # behavioural 1-1 cascade written out as the bench's sampled data: x is the
 # input the data reports, drive the input the loop really sees
 proc write_loop {path args} {
-    array set opt {x 0.3 drive {} p 1.0 ga1 0.5 a2 0.25 u_offset 0.0 invert 0 clocks 282 vdd 1.8 step_scale 1.0}
+    array set opt {x 0.3 drive {} p 1.0 ga1 0.5 a2 0.25 u_offset 0.0 invert 0 clocks 282 vdd 1.8 step_scale 1.0 flop_miss -1}
     array set opt $args
     if {$opt(drive) eq ""} {
         set opt(drive) $opt(x)
@@ -35,10 +35,11 @@ proc write_loop {path args} {
             set q1 [expr {$b1 > 0 ? $opt(vdd) : 0.0}]
             set q2 [expr {$b2 > 0 ? $opt(vdd) : 0.0}]
         }
+        set flop1 [expr {$n == $opt(flop_miss) ? $opt(vdd) - $q1 : $q1}]
         set values [list $opt(vdd) \
             [expr {0.9 + $opt(x) * $fs / 2}] [expr {0.9 - $opt(x) * $fs / 2}] 1.3 0.5 \
             [expr {0.9 + $s1 * $fs / 2}] [expr {0.9 - $s1 * $fs / 2}] \
-            [expr {0.9 + $s2 * $fs / 2}] [expr {0.9 - $s2 * $fs / 2}] $q1 $q2]
+            [expr {0.9 + $s2 * $fs / 2}] [expr {0.9 - $s2 * $fs / 2}] $q1 $q2 $flop1 $q2]
         set line {}
         set time [expr {$k * $step}]
         foreach value $values {
@@ -100,6 +101,15 @@ proc test_worst_stage_either_order {} {
     near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
 }
 
+# a flip-flop that misses a bit is counted, and the decisions still come from Y
+proc test_flop_miss_is_counted {} {
+    set f [figures [write_loop [scratch_file flop.dat] x 0.3 flop_miss 100]]
+    near [dict get $f flop_misses] 1 0 "flip-flop misses"
+    near [dict get $f dc_error_fs_pct] 0.0 0.01 "dc error"
+    set f [figures [write_loop [scratch_file noflop.dat] x 0.3]]
+    near [dict get $f flop_misses] 0 0 "flip-flop misses"
+}
+
 proc test_missing_file_fails {} {
     fails {figures [scratch_file none.dat]} "no data file*" "a missing file"
 }
@@ -125,4 +135,10 @@ proc test_wrong_time_grid_fails {} {
 
 proc test_undecided_level_fails {} {
     fails {measure::bits {0.0 0.9 1.8} 1.8} "*neither low nor high*" "a mid-rail decision"
+}
+
+proc test_differences {} {
+    near [measure::differences {1 -1 1 1} {1 1 1 -1}] 2 0 "differences"
+    near [measure::differences {-1 -1} {-1 -1}] 0 0 "differences"
+    fails {measure::differences {1 -1} {1}} "bitstreams of*" "bitstreams of unequal length"
 }

@@ -96,6 +96,20 @@ proc measure::bits {levels vdd} {
     return $out
 }
 
+# how many places two bitstreams of equal length differ in
+proc measure::differences {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "bitstreams of [llength $first] and [llength $second] bits"
+    }
+    set count 0
+    foreach a $first b $second {
+        if {$a != $b} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # first-order loop v[n+1] = v[n] + a (x[n] - y[n]): the input that the
 # bitstream and the integrator's end states give over the window
 proc measure::loop_input {y v a} {
