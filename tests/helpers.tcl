@@ -20,3 +20,12 @@ proc scratch_file {name} {
     file mkdir $folder
     return [file join $folder $name]
 }
+
+# one line of an ngspice wrdata record: the time beside every value
+proc wrdata_line {fh time values} {
+    set line {}
+    foreach value $values {
+        append line [format "%.12e %.12e " $time $value]
+    }
+    puts $fh $line
+}

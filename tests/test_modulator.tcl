@@ -40,12 +40,7 @@ proc write_loop {path args} {
             [expr {0.9 + $opt(x) * $fs / 2}] [expr {0.9 - $opt(x) * $fs / 2}] 1.3 0.5 \
             [expr {0.9 + $s1 * $fs / 2}] [expr {0.9 - $s1 * $fs / 2}] \
             [expr {0.9 + $s2 * $fs / 2}] [expr {0.9 - $s2 * $fs / 2}] $q1 $q2 $flop1 $q2]
-        set line {}
-        set time [expr {$k * $step}]
-        foreach value $values {
-            append line [format "%.12e %.12e " $time $value]
-        }
-        puts $fh $line
+        wrdata_line $fh [expr {$k * $step}] $values
     }
     close $fh
     return $path

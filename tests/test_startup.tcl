@@ -17,11 +17,7 @@ proc write_startup {path taus} {
         # both halves of each output pair carry the same common mode
         lassign $values supply vbn vbnc vbp vbpc cm1 cm2
         set values [list $supply $vbn $vbnc $vbp $vbpc [expr {$cm1 + 0.1}] [expr {$cm1 - 0.1}] [expr {$cm2 - 0.2}] [expr {$cm2 + 0.2}]]
-        set line {}
-        foreach value $values {
-            append line [format "%.12e %.12e " $t $value]
-        }
-        puts $fh $line
+        wrdata_line $fh $t $values
     }
     close $fh
     return $path
