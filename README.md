@@ -63,9 +63,9 @@ whole table, at every corner, in CI.
 | Stage-1 phase margin | >= 60 deg | 98.7 deg at ff to 107.0 deg at ss_cold | schematic | integ1_loop, four corners |
 | Stage-2 phase margin | >= 60 deg | 94.1 deg at ff to 104.0 deg at ss_cold | schematic | integ2_loop, four corners |
 | Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.83 us | schematic | startup, tt |
-| Active supply current, tt | <= 800 uA | MOD_IDD uA | schematic | modulator, tt, three inputs |
+| Active supply current, tt | <= 800 uA | 383.3 uA | schematic | modulator, tt, three inputs |
 | Power-down current, ff, 105 C | <= 10 uA | 0.012 uA | schematic | powerdown, ff |
-| DC error of each stage, tt | <= 1 %FS | MOD_ERR %FS | schematic | modulator, tt, -0.5, 0 and +0.5 FS |
+| DC error of each stage, tt | <= 1 %FS | 0.19 %FS at 0 FS (0.14 at -0.5 and +0.5 FS) | schematic | modulator, tt, -0.5, 0 and +0.5 FS |
 | Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.034 % | schematic | ratio1, tt, 30 samples |
 | Model against transistors, ones density | <= 2 %FS | not built | | |
 | SNDR at -6 dBFS after calibration | >= 60 dB | not built | | |
@@ -83,8 +83,9 @@ Rows of the project's own, from the design review:
 | Bias outputs to 10 mV from EN | <= 1 us | 0.087 us at ss | bias_settle, four corners |
 | Stage-1 decisions that follow the dither with CAL high | >= 65 % | 75 % | cal_dither, tt |
 
-The modulator at tt draws MOD_IDD uA. Its fitted stage-1 leak is MOD_MU (A1 of about MOD_A1 dB in
-the loop), with g a1 = MOD_GA1. The stage-1 OTA gain spreads over 5.4 dB across the corners,
+The modulator at tt draws 383.3 uA. Its fitted stage-1 leak is 0.0025 (A1 of about 46 dB in
+the loop), with g a1 = 0.496. At ss_cold and ff the three inputs gave DC errors of 0.12 to
+0.25 %FS. The ss corner was not run outside CI. The stage-1 OTA gain spreads over 5.4 dB across the corners,
 wider than the 43 to 45 dB aimed at, which leaves the stretch row on the calibration lift at risk.
 
 ## Sign-off
