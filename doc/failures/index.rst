@@ -1,0 +1,30 @@
+Design failures
+===============
+
+Each note records a design failure met while building the first whole circuit, with what was
+seen, its cause and its fix. Every figure in these notes comes from the schematic (xschem
+netlists with estimated wire loads), simulated by ``signoff sim`` with the bench named here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Note
+     - Bench
+   * - clkgen_complement_skew, clkgen_early_mismatch, clkgen_gap_spread
+     - clkgen
+   * - clkgen_fast_cold
+     - clkgen, at ff with 1.9 V and -40 C
+   * - comp_preamp_headroom
+     - operating points of single devices at ss, -40 C, 1.7 V, then comp
+   * - comp_sample_injection, comp_bench_search
+     - comp
+   * - ota_gain_spread
+     - ota1_gain
+   * - loop_gain_feedforward
+     - integ1_loop
+   * - reset_gate_ron
+     - switch_ron
+   * - summing_node_drift
+     - integ1_loop and integ1_step
+   * - modulator_run_time, flip_flop_miss
+     - modulator
