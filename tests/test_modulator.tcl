@@ -105,6 +105,11 @@ proc test_flop_miss_is_counted {} {
     near [dict get $f flop_misses] 0 0 "flip-flop misses"
 }
 
+proc test_cut_and_misspelt_records_fail {} {
+    fails {figures tests/cases/modulator_short_line.dat} "*line 3: 22 fields, expected 26" "a line cut short"
+    fails {figures tests/cases/modulator_bad_number.dat} "*line 2: not a number: 1.3OOOOOe+00" "a misspelt number"
+}
+
 proc test_missing_file_fails {} {
     fails {figures [scratch_file none.dat]} "no data file*" "a missing file"
 }

@@ -120,5 +120,5 @@ The tools are xschem, ngspice, Tcl 8.6 and GNU make, with the SKY130 PDK under `
 | spice | gleak_mod |
 | benches | ngspice decks and their Tcl measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | tests of the measurement scripts (cases in tests/cases, fixtures in tests/fixtures) |
+| tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record and design notes |
