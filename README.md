@@ -51,42 +51,48 @@ coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), in runs
-of `signoff sim` on 2026-12-20. The model, the calibration and the drawn core are not built yet,
-so no figure here comes from the model or from an extracted layout. `signoff run` prints the
-whole table, at every corner, in CI.
+Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
+`signoff run` of CI on a clean clone on 2026-12-20, at the tt, ss, ss_cold and ff corners unless
+a row names fewer. The model, the calibration and the drawn core are not built yet, so no figure
+here comes from the model or from an extracted layout.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| Stage-1 OTA DC gain | >= 42 dB | 42.7 dB at ff to 48.1 dB at ss_cold | schematic | ota1_gain, four corners |
-| Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 35.0 ns at ff to 45.4 ns at ss | schematic | integ1_step, four corners |
-| Stage-1 phase margin | >= 60 deg | 98.7 deg at ff to 107.0 deg at ss_cold | schematic | integ1_loop, four corners |
-| Stage-2 phase margin | >= 60 deg | 94.1 deg at ff to 104.0 deg at ss_cold | schematic | integ2_loop, four corners |
-| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.83 us | schematic | startup, tt |
-| Active supply current, tt | <= 800 uA | 383.3 uA | schematic | modulator, tt, three inputs |
-| Power-down current, ff, 105 C | <= 10 uA | 0.012 uA | schematic | powerdown, ff |
-| DC error of each stage, tt | <= 1 %FS | 0.19 %FS at 0 FS (0.14 at -0.5 and +0.5 FS) | schematic | modulator, tt, -0.5, 0 and +0.5 FS |
-| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.034 % | schematic | ratio1, tt, 30 samples |
-| Model against transistors, ones density | <= 2 %FS | not built | | |
-| SNDR at -6 dBFS after calibration | >= 60 dB | not built | | |
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| Stage-1 OTA DC gain | >= 42 dB | 42.7 dB at ff to 48.1 dB at ss_cold | four |
+| Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 35.0 ns to 45.4 ns at ss | four |
+| Stage-1 phase margin | >= 60 deg | 98.7 deg at ff to 107.0 deg | four |
+| Stage-2 phase margin | >= 60 deg | 94.1 deg at ff to 104.0 deg | four |
+| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.64 us to 1.83 us at tt | four |
+| Active supply current | <= 800 uA | 383.3 uA | tt, three inputs |
+| Power-down current, clock stopped | <= 10 uA | 0.012 uA | ff |
+| DC error of each stage, typical | <= 1 %FS | 0.14 to 0.19 %FS at 0 FS | tt, -0.5, 0 and +0.5 FS |
+| DC error of each stage | <= 2 %FS | 0.12 to 0.25 %FS at ff, 0 FS | four, three inputs |
+| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.034 % | tt, 30 samples |
+| Model against transistors, ones density | <= 2 %FS | not built | |
+| SNDR at -6 dBFS after calibration | >= 60 dB | not built | |
+| Calibration length | <= 8192 clocks | not built | |
 
 Rows of the project's own, from the design review:
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| Worst switch Ron*C at its signal level, ss_cold | <= 3 ns | 2.54 ns | switch_ron |
-| Comparator decision time for 1 mV | <= 5 ns | 0.56 ns at ff to 1.50 ns at ss_cold | comp, four corners |
-| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.185 FS at ff to 0.221 FS at ss_cold, each sign | comp, four corners |
-| Comparator threshold with the dither off | +-0.01 FS | 0.0001 FS | comp, four corners |
-| Non-overlap gap | 2 to 4 ns | 2.34 ns at ff to 3.57 ns at ss | clkgen, four corners |
-| Strobe after the fall of phi1e | 1.5 to 3 ns | 1.77 ns at ff to 2.63 ns at ss | clkgen, four corners |
-| Bias outputs to 10 mV from EN | <= 1 us | 0.087 us at ss | bias_settle, four corners |
-| Stage-1 decisions that follow the dither with CAL high | >= 65 % | 75 % | cal_dither, tt |
+| Worst switch Ron*C at its signal level | <= 3 ns | 2.54 ns | ss_cold |
+| Comparator decision time for 1 mV | <= 5 ns | 0.56 ns at ff to 1.50 ns at ss_cold | four |
+| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.185 FS at ff to 0.221 FS at ss_cold, each sign | four |
+| Comparator threshold with the dither off | +-0.01 FS | 0.0001 FS | four |
+| Non-overlap gap | 2 to 4 ns | 2.34 ns at ff to 3.57 ns at ss | four |
+| Early phase ahead of its phase | 1 to 2 ns | 1.18 ns at ff to 1.76 ns at ss | four |
+| Strobe after the fall of phi1e | 1.5 to 3 ns | 1.77 ns at ff to 2.63 ns at ss | four |
+| Bias outputs to 10 mV from EN | <= 1 us | 0.075 us to 0.087 us at ss | four |
+| Stage-1 decisions that follow the dither with CAL high | >= 65 % | 75 % | tt |
 
-The modulator at tt draws 383.3 uA. Its fitted stage-1 leak is 0.0025 (A1 of about 46 dB in
-the loop), with g a1 = 0.496. At ss_cold and ff the three inputs gave DC errors of 0.12 to
-0.25 %FS. The ss corner was not run outside CI. The stage-1 OTA gain spreads over 5.4 dB across the corners,
-wider than the 43 to 45 dB aimed at, which leaves the stretch row on the calibration lift at risk.
+The modulator at tt draws 383.3 uA, of which the clock generator takes 30 uA and each comparator
+20 uA. Its fitted stage-1 leak at tt is 0.0025 (A1 of about 46 dB in the loop), with g a1 = 0.496.
+The stage-1 OTA gain spreads over 5.4 dB across the corners, wider than the 43 to 45 dB aimed at,
+which leaves the stretch row on the calibration lift at risk.
+
+CI took 1503 s on 8 cores, most of it in the twelve modulator runs (about 11 minutes of analysis
+each, 117,000 timepoints at tt).
 
 ## Sign-off
 
