@@ -6,6 +6,11 @@ concrete cases through the plan and kept only the faults that they could show. A
 the plan against the specification added four cases (S1 to S4). Every fix below is in the design.
 No limit was eased.
 
+The figures in the failing cases come from the review itself: arithmetic, behavioural runs of
+the loop equations, and operating-point runs of single kit devices and of one transmission gate
+at the kit's corners. None comes from the schematic of this design, whose own figures are in the
+README.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 8 32 27

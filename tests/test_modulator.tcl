@@ -86,14 +86,12 @@ proc test_leak_fit {} {
 
 # the worst of the two stages, with the larger error in either stage
 proc test_worst_stage_either_order {} {
-    set f [figures [write_loop [scratch_file worst1.dat] x 0.30 drive 0.32 u_offset 0.01]]
-    near [dict get $f dc_error1_fs_pct] 2.0 0.05 "stage-1 error"
-    near [dict get $f dc_error2_fs_pct] 1.0 0.05 "stage-2 error"
-    near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
-    set f [figures [write_loop [scratch_file worst2.dat] x 0.30 drive 0.31 u_offset 0.02]]
-    near [dict get $f dc_error1_fs_pct] 1.0 0.05 "stage-1 error"
-    near [dict get $f dc_error2_fs_pct] 2.0 0.05 "stage-2 error"
-    near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
+    foreach {name drive offset error1 error2} {worst1 0.32 0.01 2.0 1.0 worst2 0.31 0.02 1.0 2.0} {
+        set f [figures [write_loop [scratch_file $name.dat] x 0.30 drive $drive u_offset $offset]]
+        near [dict get $f dc_error1_fs_pct] $error1 0.05 "stage-1 error"
+        near [dict get $f dc_error2_fs_pct] $error2 0.05 "stage-2 error"
+        near [dict get $f dc_error_fs_pct] 2.0 0.05 "worst error"
+    }
 }
 
 # a flip-flop that misses a bit is counted, and the decisions still come from Y
