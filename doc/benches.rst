@@ -7,9 +7,7 @@ cal_dither benches instantiate ``gleak_mod`` with every block as transistors and
 ``sky130_fd_sc_hd__dfxtp_1`` on each of Y1 and Y2. Sources follow one rule throughout: the input
 through 500 Ohm and 20 pF a side, references and common modes through 50 Ohm with 100 pF, clocks
 and logic through 100 Ohm with 0.5 ns edges, and IBIAS from 10 uA with 10 MOhm beside it on a rail
-of its own. The flip-flops have a supply of their own, so that the supply current is the IP's. These
-sources, the modulator and its flip-flops sit in ``benches/modulator_fixture.spice``, which the
-four modulator-level decks include.
+of its own. The flip-flops have a supply of their own, so that the supply current is the IP's.
 
 .. list-table::
    :header-rows: 1
