@@ -28,3 +28,5 @@ netlists with estimated wire loads), simulated by ``signoff sim`` with the bench
      - integ1_loop and integ1_step
    * - modulator_run_time, flip_flop_miss
      - modulator
+   * - shared_fixture_slowdown
+     - cal_dither, in CI

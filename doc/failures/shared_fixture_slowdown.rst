@@ -12,7 +12,8 @@ and missed its time-out in CI.
 Cause
 -----
 
-Moving the elements changes the order of the matrix and so the exact step sequence. With RST high
+The cause was not isolated. Moving the elements changes the order of the matrix and so the
+exact step sequence, which is the likely reason. With RST high
 the comparators see exactly zero for 24 clocks, where a symmetric latch in simulation resolves
 only on numerical residue, so the run time of these decks depends on such details.
 
