@@ -138,6 +138,8 @@ let cf = v(cfval)
 set cfv = "$&cf"
 echo "cf_pf = $&cf"
 echo "vocm_target = $vocm_target"
+let cm_offset_mv = 1000 * ($vocm_target - 0.9)
+echo "cm_offset_mv = $&cm_offset_mv"
 echo "vocm_op = $&vocm_op"
 echo "vdiff_op = $&vdiff_op"
 

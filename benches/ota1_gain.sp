@@ -1,9 +1,11 @@
 ota1_gain: stage-1 ota dc gain inside gleak_integ1, with gleak_bias
-* The integrator runs clocked at zero input while the bench drives the
-* decisions so that v1 steps through +0.4, 0 and -0.4 V.  At the end of
-* phi1 everything has settled and the summing nodes are isolated, so the
-* ota gain is -d(v1)/d(vsum) between those levels.  The smaller of the two
-* half-range gains is printed.
+* The integrator runs clocked at +0.5 FS while the bench drives the
+* decisions in a period of eight clocks (dm, then dp six times, then dm), so
+* that v1 walks 0.6, 0.4, 0.2, 0, -0.2, -0.4, -0.6 V and back to 0.  At the
+* end of phi1 everything has settled and the summing nodes are isolated, so
+* the ota gain is -d(v1)/d(vsum) over each 0.2 V chord.  The smallest chord
+* gain is the figure, since the loop uses the whole range.  The summing-node
+* voltage at v1 = 0, less v1 over the gain, is the input-referred offset.
 
 .param per=195.3125n
 .param tr=0.5n
@@ -27,10 +29,12 @@ vrn0 vrn0 0 0.5
 rrn vrn0 vrefn 50
 crn vrefn 0 100p
 
-* input at common mode through the source impedance
-rinp vcm0 vinp 500
+* input at +0.5 FS through the source impedance
+vinp0 vinp0 0 1.1
+rinp vinp0 vinp 500
 cinp vinp 0 20p
-rinm vcm0 vinm 500
+vinm0 vinm0 0 0.7
+rinm vinm0 vinm 500
 cinm vinm 0 20p
 
 * clocks: phi1 1.5 to 96 ns, phi1e falls at 94.5 ns, phi2 99 to 193.8 ns,
@@ -53,20 +57,20 @@ rp2e p2es p2e 100
 rp2eb p2ebs p2eb 100
 
 * logic: enable at 20 ns, reset for 12 clocks with dp as a comparator would
-* give at v1 = 0 (cs then refreshes the summing-node common mode), then
-* decisions in a period of four clocks (dm, dp, dp, dm), each held from
-* 101.5 ns to the next phi1
+* give at v1 = 0, then the eight-clock pattern; each decision is valid from
+* 101.5 ns, after the strobe, and dp is held through its six clocks since the
+* dac gates close on phi2 alone
 ven ens 0 pwl(0 0 20n 0 20.5n {vdd})
 ren ens en 100
 vrst rsts 0 pwl(0 {vdd} {12*per} {vdd} {12*per+tr} 0)
 rrst rsts rst 100
 vcal cals 0 0
 rcal cals cal 100
-vdm1 dms dmx pulse(0 {vdd} {12*per+101.5n} {tr} {tr} {per-101n} {4*per})
-vdm2 dmx 0 pulse(0 {vdd} {15*per+101.5n} {tr} {tr} {per-101n} {4*per})
+vdm1 dms dmx pulse(0 {vdd} {12*per+101.5n} {tr} {tr} {per-101n} {8*per})
+vdm2 dmx 0 pulse(0 {vdd} {19*per+101.5n} {tr} {tr} {per-101n} {8*per})
 rdm dms dm 100
-vdp1 dps dpx pulse(0 {vdd} {13*per+101.5n} {tr} {tr} {2*per-101n} {4*per})
-vdp2 dpx 0 pwl(0 0 101.50n 0 102.00n {vdd} 196.81n {vdd} 197.31n 0 296.81n 0 297.31n {vdd} 392.12n {vdd} 392.62n 0 492.12n 0 492.62n {vdd} 587.44n {vdd} 587.94n 0 687.44n 0 687.94n {vdd} 782.75n {vdd} 783.25n 0 882.75n 0 883.25n {vdd} 978.06n {vdd} 978.56n 0 1078.06n 0 1078.56n {vdd} 1173.38n {vdd} 1173.88n 0 1273.38n 0 1273.88n {vdd} 1368.69n {vdd} 1369.19n 0 1468.69n 0 1469.19n {vdd} 1564.00n {vdd} 1564.50n 0 1664.00n 0 1664.50n {vdd} 1759.31n {vdd} 1759.81n 0 1859.31n 0 1859.81n {vdd} 1954.62n {vdd} 1955.12n 0 2054.62n 0 2055.12n {vdd} 2149.94n {vdd} 2150.44n 0 2249.94n 0 2250.44n {vdd} 2345.25n {vdd} 2345.75n 0)
+vdp1 dps dpx pulse(0 {vdd} {13*per+101.5n} {tr} {tr} {6*per-101n} {8*per})
+vdp2 dpx 0 pulse(0 {vdd} 101.5n {tr} {tr} {12*per-101n} {100*per})
 rdp dps dp 100
 
 xbias ibias en vbn vbnc vbp vbpc vdd vss gleak_bias
@@ -95,31 +99,49 @@ xlvmp lbm p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.3
 .save v(outp) v(outm) v(xdut.sp) v(xdut.sm) v(xdut.cmc) v(vbn) v(vbp) v(vbnc) v(vbpc) i(vdd)
 
 .control
-tran 0.2n 3906.25n 0 0.5n
+tran 0.2n 5664.0625n 0 0.5n
 let v1 = v(outp) - v(outm)
 let vs = v(xdut.sp) - v(xdut.sm)
 let vo = (v(outp) + v(outm)) / 2
 
-* end of phi1 in clocks 17 (v1 = +0.4 V), 18 (0) and 19 (-0.4 V)
-meas tran vohi find v1 at=3413.3125n
-meas tran vshi find vs at=3413.3125n
-meas tran vomid find v1 at=3608.6250n
-meas tran vsmid find vs at=3608.6250n
-meas tran volo find v1 at=3803.9375n
-meas tran vslo find vs at=3803.9375n
-meas tran vcm_out find vo at=3608.6250n
-meas tran cmc find v(xdut.cmc) at=3608.6250n
-print vohi vomid volo vshi vsmid vslo vcm_out cmc
-let gain_up = -(vohi - vomid) / (vshi - vsmid)
-let gain_down = -(vomid - volo) / (vsmid - vslo)
-let gain = min(gain_up, gain_down)
-if gain > 0
-  let dc_gain_db = 20 * log10(gain)
-  let up_db = 20 * log10(gain_up)
-  let down_db = 20 * log10(gain_down)
-  echo "gain_up_db = $&up_db"
-  echo "gain_down_db = $&down_db"
+* end of phi1 in clocks 21 to 27: v1 = 0.6, 0.4, 0.2, 0, -0.2, -0.4, -0.6 V
+let level = 0
+let worst = 1e9
+let best = 0
+let n = 0
+while n < 7
+  let t = (21 + n) * 195.3125e-9 + 93e-9
+  meas tran vo_now find v1 at=$&t
+  meas tran vs_now find vs at=$&t
+  if n > 0
+    let chord = -(vo_now - vo_last) / (vs_now - vs_last)
+    if chord < worst
+      let worst = chord
+    end
+    if chord > best
+      let best = chord
+    end
+  end
+  if n = 3
+    let vo_mid = vo_now
+    let vs_mid = vs_now
+  end
+  let vo_last = vo_now
+  let vs_last = vs_now
+  let n = n + 1
+end
+meas tran vcm_out find vo at=4780.5n
+meas tran cmc find v(xdut.cmc) at=4780.5n
+print vcm_out cmc vo_mid vs_mid
+let cm_offset_mv = 1000 * (vcm_out - 0.9)
+echo "cm_offset_mv = $&cm_offset_mv"
+if worst > 0
+  let dc_gain_db = 20 * log10(worst)
+  let max_gain_db = 20 * log10(best)
+  let offset_mv = 1000 * (vs_mid + vo_mid / worst)
+  echo "max_gain_db = $&max_gain_db"
   echo "dc_gain_db = $&dc_gain_db"
+  echo "offset_mv = $&offset_mv"
 else
   echo "ota1_gain: gain measurement failed"
 end
