@@ -33,7 +33,7 @@ build/kit/%.spice: $(KITLIB)
 	@grep -q '^\.ends' $@
 
 # tests of the measurement scripts
-.PHONY: test typ corners model cal core flow datasheet
+.PHONY: test typ corners model cal core layout layout-plot flow datasheet
 
 test:
 	tclsh tests/run.tcl
@@ -51,5 +51,25 @@ corners: netlists
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-model cal core flow datasheet:
+model cal flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# drawn stage-1 integrator; the generator prints every box, so its output goes to a log
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# always redrawn (3 s), so that a patched copy of the script is never judged by an older GDS
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/gleak_integ1.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gleak_integ1.tcl > build/layout/draw.log 2>&1 \
+	  || { tail -20 build/layout/draw.log; exit 1; }
+	@grep -q '^gleak_integ1: ' build/layout/draw.log || { tail -20 build/layout/draw.log; exit 1; }
+	@test -s build/layout/gleak_integ1.gds
+
+core: netlists layout
+	signoff run signoff/gleak_integ1.toml
+
+layout-plot: doc/gleak_integ1_layout.png
+
+doc/gleak_integ1_layout.png: layout layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/gleak_integ1.gds $@
