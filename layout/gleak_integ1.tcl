@@ -149,12 +149,13 @@ set rows {
     {pmos  VDD  {XSINPA XSINPB XSINIP XSCMPA XSCMPB XSCMIP XENBP XRSTBP XCALBP XGPPA XGPPB XGPIP XGMPA XGMPB XGMIP}}
     {nmos  VSS  {SINPN SCMPN SDPPN SDMPN SCALRN SCALVN SCAL2N SDMMN SDPMN SCMMN SINMN}}
     {pmos  VDD  {SINPP SCMPP SDPPP SDMPP SCALRP SCALVP SCAL2P SRSTOP SDMMP SDPMP SCMMP SINMP}}
-    {nmos  VSS  {SROPN SRCPN SRVPN SRBPN STVP STSP SPDP SRSTS SRSTON SPDM STSM STVM SRBMN SRVMN SRCMN SROMN}}
+    {nmos  VSS  {SROPN SRCPN SRVPN SRBPN SRSTON SRBMN SRVMN SRCMN SROMN}}
     {pmos  VDD  {SROPP SRCPP SRVPP SRBPP MCMOFF SRBMP SRVMP SRCMP SROMP}}
     {caps  -    {CRP CCP CCALP CCALM CCM CRM}}
     {nmos  VSS  {DSNK MSNKP.0 MSNKM.0 MSNKM.1 MSNKP.1 DSNK DCN MCNP.0 MCNM.0 MCNM.1 MCNP.1 DCN}}
-    {pmos  TAIL {DIN MINP.0 MINM.0 MINM.1 MINP.1 DIN}}
     {pmos  VDD  {MTAIL.0 DCP MCPP.0 MCPM.0 MCPM.1 MCPP.1 DCP MTAIL.1 DTOP MTOPP.0 MTOPM.0 MTOPM.1 MTOPP.1 DTOP}}
+    {pmos  TAIL {DIN MINP.0 MINM.0 MINM.1 MINP.1 DIN}}
+    {nmos  VSS  {STVP STSP SPDP SRSTS SPDM STSM STVM}}
     {array -    {}}
 }
 
@@ -163,6 +164,9 @@ set right_nets {OUTM SM TM BM FM UM RAM RBM VINM GM GMB XGMX DM VREFN}
 set ports {VINP VINM VCM VCMI VREFP VREFN OUTP OUTM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DM CAL RST EN
     VBN VBNC VBP VBPC VDD VSS}
 set probes {SP SM CMC}
+
+# summing nodes, each run between VSS tracks and spines
+set shielded {SP SM}
 
 # geometry, um
 set grid 0.005
@@ -439,6 +443,27 @@ foreach row $row_items {
 }
 
 # channels: nets below and above each row
+# A summing node's track lies between the channel's VSS track and a shield track (VSS:NET), with
+# an empty slot either side to keep its capacitance to ground down.
+proc channel_order {nets} {
+    set here {}
+    foreach net $::shielded {
+        if {$net in $nets} {lappend here $net}
+    }
+    if {[llength $here] == 0} {
+        return [lsort $nets]
+    }
+    set ordered {}
+    foreach net [lsort $nets] {
+        if {$net ni $here && $net ne "VSS"} {lappend ordered $net}
+    }
+    lappend ordered VSS
+    foreach net $here {
+        lappend ordered {} $net {} VSS:$net
+    }
+    return $ordered
+}
+
 set channels {}
 foreach row $row_items {
     lassign $row type well built
@@ -454,7 +479,7 @@ foreach row $row_items {
             }
         }
     }
-    lappend channels [list [lsort $below] [lsort $above]]
+    lappend channels [list [channel_order $below] [channel_order $above]]
 }
 
 # spines: every net seen in two channels, every port and probe
@@ -463,7 +488,9 @@ set channel_index 0
 foreach pair $channels {
     foreach nets $pair {
         foreach net $nets {
-            dict lappend seen $net $channel_index
+            if {$net ne ""} {
+                dict lappend seen $net $channel_index
+            }
         }
         incr channel_index
     }
@@ -476,11 +503,13 @@ foreach net $ports {
     }
 }
 foreach net [lsort [dict keys $seen]] {
+    if {[string match VSS:* $net]} continue
     if {[llength [dict get $seen $net]] > 1 || $net in $ports || $net in $probes} {
+        set spines [expr {$net in $shielded ? [list VSS:$net.0 $net VSS:$net.1] : [list $net]}]
         if {$net in $right_nets} {
-            lappend right_spines $net
+            lappend right_spines {*}$spines
         } else {
-            lappend left_spines $net
+            lappend left_spines {*}$spines
         }
     }
 }
@@ -531,7 +560,9 @@ foreach row $row_items width $widths pair $channels {
     set index 0
     foreach net $below {
         set track_y [expr {$y + $margin + $index * $track_pitch}]
-        dict set tracks [track_key $channel_index $net] $track_y
+        if {$net ne ""} {
+            dict set tracks [track_key $channel_index $net] $track_y
+        }
         incr index
     }
     set below_channel $channel_index
@@ -579,7 +610,9 @@ foreach row $row_items width $widths pair $channels {
     set index 0
     foreach net $above {
         set track_y [expr {$y + $margin + $index * $track_pitch}]
-        dict set tracks [track_key $channel_index $net] $track_y
+        if {$net ne ""} {
+            dict set tracks [track_key $channel_index $net] $track_y
+        }
         incr index
     }
     incr channel_index
@@ -614,10 +647,38 @@ foreach stub $stubs {
 }
 
 # tracks, joined to their spines
+# VSS tracks in a channel with a summing node run the full width, so that they reach every VSS spine.
+set shielded_channels {}
 dict for {key track_y} $tracks {
     lassign $key channel net
-    lassign [dict get $spans $key] xmin xmax
-    if {[dict exists $spine_x $net]} {
+    if {$net in $shielded} {lappend shielded_channels $channel}
+}
+set ground_spines {}
+dict for {name x} $spine_x {
+    if {$name eq "VSS" || [string match VSS:* $name]} {lappend ground_spines $name}
+}
+dict for {key track_y} $tracks {
+    lassign $key channel net
+    lassign [expr {[dict exists $spans $key] ? [dict get $spans $key] : {1e9 -1e9}}] xmin xmax
+    set base [lindex [split $net :] 0]
+    if {$base eq "VSS"} {
+        if {$channel in $shielded_channels} {
+            foreach name $ground_spines {
+                set xmin [expr {min($xmin, [dict get $spine_x $name])}]
+                set xmax [expr {max($xmax, [dict get $spine_x $name])}]
+            }
+        } else {
+            set xmin [expr {min($xmin, [dict get $spine_x VSS])}]
+            set xmax [expr {max($xmax, [dict get $spine_x VSS])}]
+        }
+        foreach name $ground_spines {
+            set sx [dict get $spine_x $name]
+            if {$sx >= $xmin && $sx <= $xmax} {
+                via2_at $sx $track_y
+                dict lappend spine_span $name $track_y
+            }
+        }
+    } elseif {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         set xmin [expr {min($xmin, $sx)}]
         set xmax [expr {max($xmax, $sx)}]
@@ -639,6 +700,7 @@ dict for {net x} $spine_x {
     paint_box metal2 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
     box [to_um [expr {$x - $spine_width / 2.0}]] [to_um $y1] [to_um [expr {$x + $spine_width / 2.0}]] \
         [to_um [expr {$y1 + 0.3}]]
+    if {[string match VSS:* $net]} continue
     label $net c metal2
     if {$net in $ports} {
         port make
