@@ -159,8 +159,11 @@ set rows {
     {array -    {}}
 }
 
-# nets whose spines run on the right-hand side
-set right_nets {OUTM SM TM BM FM UM RAM RBM VINM GM GMB XGMX DM VREFN}
+# P and M nets in pairs; their spines sit at mirrored distances from the core, nearest first
+set pairs {
+    OUTP OUTM  SP SM  TP TM  BP BM  FP FM  UP UM  RAP RAM  RBP RBM  VINP VINM  GP GM  GPB GMB
+    XGPX XGMX  DP DM  VREFP VREFN
+}
 set ports {VINP VINM VCM VCMI VREFP VREFN OUTP OUTM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DM CAL RST EN
     VBN VBNC VBP VBPC VDD VSS}
 set probes {SP SM CMC}
@@ -443,25 +446,49 @@ foreach row $row_items {
 }
 
 # channels: nets below and above each row
-# A summing node's track lies between the channel's VSS track and a shield track (VSS:NET), with
-# an empty slot either side to keep its capacitance to ground down.
+# Pairs sit mirrored about the channel's middle, so that P and M tracks see the same neighbours.
+# A summing node's track lies between VSS tracks, the channel's own one and a shield (VSS:NET),
+# with an empty slot either side to keep its capacitance to ground down.
 proc channel_order {nets} {
+    set left {}
+    set middle {}
+    set right {}
+    foreach net [lsort $nets] {
+        set index [lsearch -exact $::pairs $net]
+        if {$net in $::shielded || ($net eq "VSS" && [llength [shielded_in $nets]] > 0)} {
+            continue
+        } elseif {$index < 0} {
+            lappend middle $net
+        } elseif {$index % 2 == 0} {
+            lappend left [list $index $net]
+        } else {
+            lappend right [list $index $net]
+        }
+    }
+    set ordered {}
+    foreach entry [lsort -integer -decreasing -index 0 $left] {
+        lappend ordered [lindex $entry 1]
+    }
+    lappend ordered {*}$middle
+    set here [shielded_in $nets]
+    if {[llength $here] > 0} {
+        lassign $::shielded first second
+        if {$first in $here} {lappend ordered VSS:$first {} $first {}}
+        lappend ordered VSS
+        if {$second in $here} {lappend ordered {} $second {} VSS:$second}
+    }
+    foreach entry [lsort -integer -increasing -index 0 $right] {
+        lappend ordered [lindex $entry 1]
+    }
+    return $ordered
+}
+
+proc shielded_in {nets} {
     set here {}
     foreach net $::shielded {
         if {$net in $nets} {lappend here $net}
     }
-    if {[llength $here] == 0} {
-        return [lsort $nets]
-    }
-    set ordered {}
-    foreach net [lsort $nets] {
-        if {$net ni $here && $net ne "VSS"} {lappend ordered $net}
-    }
-    lappend ordered VSS
-    foreach net $here {
-        lappend ordered {} $net {} VSS:$net
-    }
-    return $ordered
+    return $here
 }
 
 set channels {}
@@ -497,6 +524,8 @@ foreach pair $channels {
 }
 set left_spines {}
 set right_spines {}
+set left_pairs {}
+set right_pairs {}
 foreach net $ports {
     if {![dict exists $seen $net]} {
         dict set seen $net {}
@@ -506,12 +535,21 @@ foreach net [lsort [dict keys $seen]] {
     if {[string match VSS:* $net]} continue
     if {[llength [dict get $seen $net]] > 1 || $net in $ports || $net in $probes} {
         set spines [expr {$net in $shielded ? [list VSS:$net.0 $net VSS:$net.1] : [list $net]}]
-        if {$net in $right_nets} {
-            lappend right_spines {*}$spines
-        } else {
+        set index [lsearch -exact $pairs $net]
+        if {$index < 0} {
             lappend left_spines {*}$spines
+        } elseif {$index % 2 == 0} {
+            lappend left_pairs [list $index $spines]
+        } else {
+            lappend right_pairs [list $index $spines]
         }
     }
+}
+foreach entry [lsort -integer -decreasing -index 0 $left_pairs] {
+    lappend left_spines {*}[lindex $entry 1]
+}
+foreach entry [lsort -integer -increasing -index 0 $right_pairs] {
+    lappend right_spines {*}[lreverse [lindex $entry 1]]
 }
 
 set core_left [expr {[llength $left_spines] * $spine_pitch + 2.0}]
