@@ -3,7 +3,8 @@ Design failures
 
 Each note records a design failure met while building the first whole circuit, with what was
 seen, its cause and its fix. Every figure in these notes comes from the schematic (xschem
-netlists with estimated wire loads), simulated by ``signoff sim`` with the bench named here.
+netlists with estimated wire loads), simulated by ``signoff sim`` with the bench named here,
+except the layout notes, whose results come from the sign-off checks of the drawn integrator.
 
 .. list-table::
    :header-rows: 1
@@ -30,3 +31,5 @@ netlists with estimated wire loads), simulated by ``signoff sim`` with the bench
      - modulator
    * - shared_fixture_slowdown
      - cal_dither, in CI
+   * - layout_mim_spacing, layout_unused_ports
+     - drc and lvs of signoff/gleak_integ1.toml
