@@ -1,9 +1,9 @@
-# draws gleak_integ1 with the kit's device generators; run by magic -dnull from the project root
+# gleak_integ1 from the kit's device generators, run by magic -dnull in the project root
 
 # device sizes
-# W is the schematic's total width; fingers (per piece) and pieces are the layout's. Parallel pieces merge in
-# LVS, so a device may be split for interdigitation. Devices shorter than 0.35 um keep one finger
-# a piece, because the generator puts every second gate contact on top for them.
+# W is the schematic's total width, and fingers (per piece) and pieces are the layout's. Parallel
+# pieces merge in LVS, so a device may be split for interdigitation. Devices shorter than 0.35 um
+# keep one finger a piece, because the generator puts every second gate contact on top for them.
 #   name     kind      W     L     fingers pieces  drain  gate   source body
 set devices {
     MTAIL    pfet      40    1     4   2   TAIL   VBP    VDD    VDD
@@ -130,7 +130,7 @@ set dummies {
     DTOP     pfet      5     1     1   VDD
 }
 
-# cap array, top row first: unit groups s t f g as above, d a dummy unit
+# cap array from the top, with unit groups s t f g as above and d a dummy unit
 # Rows 2 to 5 are point-symmetric about the array's centre, so every group has its centroid there.
 # The CAL units are too small for the grid and sit with the CMFB capacitors in their own row.
 set cap_array {
@@ -142,7 +142,7 @@ set cap_array {
     dddddddd
 }
 
-# rows from the bottom; pieces are NAME.INDEX, dummies their own name
+# rows from the bottom, with pieces as NAME.INDEX and dummies by name
 # P halves sit left and M halves right, mirrored about the centre line
 set rows {
     {nmos  VSS  {XSINNA XSINNB XSININ XSCMNA XSCMNB XSCMIN XENBN XRSTBN XCALBN XGPNA XGPNB XGPIN XGMNA XGMNB XGMIN}}
@@ -159,7 +159,7 @@ set rows {
     {array -    {}}
 }
 
-# P and M nets in pairs; their spines sit at mirrored distances from the core, nearest first
+# P and M nets in pairs, nearest the core first, for mirrored spines and tracks
 set pairs {
     OUTP OUTM  SP SM  TP TM  BP BM  FP FM  UP UM  RAP RAM  RBP RBM  VINP VINM  GP GM  GPB GMB
     XGPX XGMX  DP DM  VREFP VREFN
@@ -299,7 +299,7 @@ proc make_cell {generator args} {
     return $::made($key)
 }
 
-# transistor geometry: S/D stripes, bottom gate pads and the tap ring's lower left corner
+# S/D stripes, bottom gate pads and the tap ring's lower left corner
 proc mos_geometry {shapes} {
     set stripes {}
     set gates {}
@@ -330,7 +330,7 @@ proc mos_geometry {shapes} {
     return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $gates] $corner_x $corner_y]
 }
 
-# the table as items: name kind per-finger width L fingers nets(drain gate source body)
+# pieces and dummies as placeable items
 foreach {name kind width length fingers pieces drain gate source body} $devices {
     set finger_width [expr {double($width) / ($fingers * $pieces)}]
     for {set index 0} {$index < $pieces} {incr index} {
@@ -349,7 +349,7 @@ cellname create gleak_integ1
 load gleak_integ1
 box 0 0 0 0
 
-# row contents: each placed item records its cell, width, height and pins (net x y direction)
+# items with their cell, extent, pins and gate straps
 proc build_item {item} {
     if {[info exists ::mos($item)]} {
         lassign $::mos($item) kind finger_width length fingers drain gate source body
@@ -383,7 +383,7 @@ proc build_item {item} {
     error "no device or capacitor named $item"
 }
 
-# capacitor pins: top plate up from its contact, bottom plate down from its via3 strip
+# top plate pin above its contact, bottom plate pin below its via3 strip
 proc build_unit {side top bottom} {
     lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side] cell shapes
     lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
@@ -509,7 +509,7 @@ foreach row $row_items {
     lappend channels [list [channel_order $below] [channel_order $above]]
 }
 
-# spines: every net seen in two channels, every port and probe
+# spines for nets in two channels, ports and probes
 set seen [dict create]
 set channel_index 0
 foreach pair $channels {
