@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS) build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
@@ -67,7 +67,7 @@ layout:
 	@test -s build/layout/gleak_integ1.gds
 
 core: netlists layout
-	signoff run signoff/gleak_integ1.toml
+	signoff run -j 2 signoff/gleak_integ1.toml
 
 layout-plot: doc/gleak_integ1_layout.png
 

@@ -53,8 +53,9 @@ coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
 
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
 `signoff run` of CI on a clean clone on 2026-12-20, at the tt, ss, ss_cold and ff corners unless
-a row names fewer. The model, the calibration and the drawn core are not built yet, so no figure
-here comes from the model or from an extracted layout.
+a row names fewer. The model and the calibration are not built yet. The drawn stage-1 integrator
+is judged in a configuration of its own, whose results are in the document Layout of the
+stage-1 integrator, so no figure here comes from the model or from an extracted layout.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -110,13 +111,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches |
+| `make layout` | draws the stage-1 integrator into build/layout with Magic |
+| `make core` | draws it and runs `signoff run signoff/gleak_integ1.toml` |
+| `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
 | `.ci/run` | what CI runs on a clean clone |
 
-`make model`, `make cal`, `make core`, `make flow` and `make datasheet` exit with an error until
-those parts are built.
+`make model`, `make cal`, `make flow` and `make datasheet` exit with an error until those parts
+are built.
 
-The tools are xschem, ngspice, Tcl 8.6 and GNU make, with the SKY130 PDK under `PDK_ROOT`.
+The tools are xschem, ngspice, Magic, Tcl 8.6 and GNU make, with the SKY130 PDK under
+`PDK_ROOT`, and KLayout's Python module for the layout plot.
 
 ## Folders
 
@@ -125,6 +130,7 @@ The tools are xschem, ngspice, Tcl 8.6 and GNU make, with the SKY130 PDK under `
 | xschem | leaf-cell schematics |
 | spice | gleak_mod |
 | benches | ngspice decks and their Tcl measurement scripts |
+| layout | the Magic script that draws the stage-1 integrator, and its plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record and design notes |
