@@ -73,8 +73,9 @@ another signal net is 2.6 fF, from SP to TAIL at the input pair.
 Results
 -------
 
-All figures come from ``signoff run signoff/gleak_integ1.toml`` on the drawn GDS (extracted
-layout for the bench), run on this machine with ``-j 2``; the whole run took 2 min 31 s.
+All figures come from ``make core``, which drew the GDS and ran ``signoff run -j 2
+signoff/gleak_integ1.toml`` on this machine in 2 min 44 s. The bench ran on the extracted layout
+of gleak_integ1 with the schematic of gleak_bias.
 
 .. list-table::
    :header-rows: 1
@@ -84,16 +85,16 @@ layout for the bench), run on this machine with ``-j 2``; the whole run took 2 m
      - Time
    * - drc (KLayout deck and Magic full rules)
      - no violation
-     - 19 s
+     - 23 s
    * - lvs (netgen)
      - 119 devices and 27 ports match
      - 5 s
    * - pex (Magic, capacitance only)
      - 2772 fF of wiring capacitance
-     - 4 s
-   * - integ1_step on the extracted cell, gleak_bias as schematic
+     - 5 s
+   * - integ1_step
      - settle_ns 44.2 (tt), 55.1 (ss), 43.9 (ss_cold), 45.3 (ff), limit 85
-     - 141 s
+     - 151 s
    * - fault layout_dummy_on_summing
      - caught by lvs
      - 8 s
