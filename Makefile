@@ -32,6 +32,19 @@ build/kit/%.spice: $(KITLIB)
 	awk '/^\.subckt $* /{keep=1} keep{print} keep && /^\.ends/{exit}' $< > $@
 	@grep -q '^\.ends' $@
 
+# picture of the stage-1 schematic for the documentation, through rsvg-convert
+# and ImageMagick; the area is the drawing's extent in schematic units
+PICTURE_AREA := -4950 -2800 1900 800
+
+.PHONY: pictures
+pictures: doc/gleak_integ1_schematic.png
+
+doc/gleak_integ1_schematic.png: xschem/gleak_integ1.sch
+	@mkdir -p build/pictures $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem build_colors; xschem print svg build/pictures/gleak_integ1.svg 3425 1800 $(PICTURE_AREA); exit' $<
+	rsvg-convert -b white -w 3000 build/pictures/gleak_integ1.svg | convert - -colors 16 PNG8:$@
+
 # tests of the measurement scripts
 .PHONY: test typ corners model cal core flow datasheet
 
