@@ -68,6 +68,11 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
        input, 64 clocks
      - 259 s at tt
+   * - cm_step1, cm_step2
+     - cm_settle_clocks, cm_overshoot_pct
+     - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
+       outputs in phi2; their difference is the step response
+     - 83 s, 84 s
 
 The times are wall times of ``signoff sim`` on this machine, the four corners run in parallel for
 the block benches and the analysis time of one run for the modulator-level benches.
@@ -91,3 +96,66 @@ common modes stay within 10 mV of their last value, with that settled tail lasti
 ``make test`` runs the tests of these scripts. They feed each script records with a known answer
 (an ideal loop, a leaky one, a 1 % input error, an inverted bitstream, each stage the worse in
 turn) and garbled, short, mis-gridded and missing records, which must fail.
+
+Common-mode step benches
+------------------------
+
+cm_step1 and cm_step2 each run two equal copies of one integrator, each with its own gleak_bias
+and loads. After 12 clocks of reset the loop runs at zero input with the decisions alternating,
+and 4 clocks later, in phi2, one bench source steps both outputs of the first copy by about
+50 mV through two equal 1 pF MIM capacitors. The second copy's capacitors go to a steady source,
+so the difference of the two output common modes is the step response without the clock ripple
+that both copies share. cm_settle_clocks is the time from the step to the last moment at which
+that difference is more than 1 mV from its final value, in clocks, and cm_overshoot_pct is its
+largest excursion past the final value, as a share of the step.
+
+The bounds come from the charge sharing of the SC CMFB. CC holds the level shift between the
+output common mode and the control node CMC, and in phi1 the refresh capacitor CR, charged to
+VCM - VBP in phi2, is put across it. An error e on CC is thus e CC / (CC + CR) after each phi1.
+Both integrators have CR = CC (5 by 5 um, 53.8 fF, in stage 1 and 3.54 by 3.54 um, 27.7 fF, in
+stage 2, from the kit's MIM formula), so an ideal SC CMFB halves the error each clock. If the
+whole 50 mV landed on CC, it would fall below 1 mV after log2(50) = 5.6, that is 6 clocks, and
+with one real pole at z = 0.5 the decay would have no overshoot. The rows allow 8 clocks and
+10 %. The two extra clocks cover switch charge and the finite gain of the continuous path, and
+10 % is the overshoot of a continuous loop with about 60 degrees of phase margin.
+
+A step at the outputs is the milder case. It leaves the charge on the CMC node unchanged, so the
+continuous path through CC to the gates of the top sources pulls the common mode back within a
+fraction of a clock, and the switched path sees only what is left at the next phi1. The
+schematic runs of ``signoff sim`` at tt and ss_cold show this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Step
+     - cm_settle_clocks
+     - cm_overshoot_pct
+   * - cm_step1
+     - tt
+     - 50.2 mV
+     - 0.29
+     - 0.001
+   * - cm_step1
+     - ss_cold
+     - 51.7 mV
+     - 0.29
+     - 0.004
+   * - cm_step2
+     - tt
+     - 52.4 mV
+     - 0.84
+     - 0.004
+   * - cm_step2
+     - ss_cold
+     - 55.2 mV
+     - 0.82
+     - 0.005
+
+In stage 1 the common mode is back within 1 mV 57 ns after the step. In stage 2 it returns with a
+time constant of about 15 ns, and the figure is set by a bump of about 1.2 mV at the first phi1
+after the step, which halves at each later phi1.
+The stage-2 runs above were made with a 78 mV source step, since lowered to 75 mV to bring the
+step nearer 50 mV.
+

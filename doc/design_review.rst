@@ -119,6 +119,25 @@ README.
      - A configuration of kind analog for the drawn stage-1 integrator will hold these three
        limits on its extracted netlist at all four corners.
      - Not built yet: listed in signoff/pending until the drawn core runs.
+   * - D5
+     - The CMFB loops of both integrators had no stability bench. Their settling showed only in
+       the start-up bench, while the specification asks that each feedback amplifier's stability
+       be shown.
+     - minor
+     - A common-mode step bench for each integrator, bounded by what the CMFB's charge-sharing
+       ratio predicts (CR = CC in both, so an ideal SC CMFB halves the error each clock).
+     - cm_step1 and cm_step2 benches, own rows at every corner: clocks to 1 mV after a 50 mV
+       output step at most 8, overshoot at most 10 %.
+   * - D7
+     - The leaf schematics had no wires. gleak_integ1 held 470 labels and its devices sat on a
+       grid, so a reader could not see the topology.
+     - minor
+     - gleak_integ1 is drawn as a schematic: OTA and CMFB wired in their topology, capacitor
+       arrays and switches grouped by function, labels only for ports, phases, decisions, bias
+       and probed nodes. Its estimated wire loads are gone, since the extraction of the drawn
+       cell carries the real ones.
+     - netgen finds the new netlist equal to the old one without its wire loads (same devices,
+       sizes, connections and port order). Read at the next review.
 
 Budgets that the review recomputed and found to close are not repeated here: settling, kT/C and
 OTA noise, capacitor mismatch, switching current, output swing and the stage-2 gain.

@@ -1,0 +1,129 @@
+cm_step2: stage-2 CMFB response to a common-mode step at the outputs
+* Two equal copies of gleak_integ2, each with its own gleak_bias and loads,
+* run side by side.  A bench source steps both outputs of the first copy up
+* through two equal 1 pF mim caps; the second copy's caps go to a steady
+* source.  The difference of the two output common modes is the step
+* response, free of the clock ripple that both copies share.  Reset is held
+* for 12 clocks, then the loop runs at zero input with y1 and y2 alternating, and
+* the step comes 4 clocks later, in phi2.
+
+.param per=195.3125n
+.param tr=0.5n
+.param tstep={16 * per + 140n}
+.param vjump=0.075
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+vrail rail 0 {vdd}
+ibias rail ibias 10u
+rbias rail ibias 10meg
+ibias2 rail ibias2 10u
+rbias2 rail ibias2 10meg
+vcm0 vcm0 0 0.9
+rcm vcm0 vcm 50
+ccm vcm 0 100p
+vcmi0 vcmi0 0 0.5
+rcmi vcmi0 vcmi 50
+ccmi vcmi 0 100p
+vrp0 vrp0 0 1.3
+rrp vrp0 vrefp 50
+crp vrefp 0 100p
+vrn0 vrn0 0 0.5
+rrn vrn0 vrefn 50
+crn vrefn 0 100p
+
+* stage-1 output at common mode through the source impedance, one per copy
+rinp vcm0 vinp 500
+cinp vinp 0 20p
+rinm vcm0 vinm 500
+cinm vinm 0 20p
+rinp2 vcm0 vinp2 500
+cinp2 vinp2 0 20p
+rinm2 vcm0 vinm2 500
+cinm2 vinm2 0 20p
+
+* clocks
+vp1 p1s 0 pulse(0 {vdd} 1.5n {tr} {tr} 94n {per})
+vp1b p1bs 0 pulse({vdd} 0 1.5n {tr} {tr} 94n {per})
+vp1e p1es 0 pulse(0 {vdd} 1.5n {tr} {tr} 92.5n {per})
+vp1eb p1ebs 0 pulse({vdd} 0 1.5n {tr} {tr} 92.5n {per})
+vp2 p2s 0 pulse(0 {vdd} 99n {tr} {tr} 94.3n {per})
+vp2b p2bs 0 pulse({vdd} 0 99n {tr} {tr} 94.3n {per})
+vp2e p2es 0 pulse(0 {vdd} 99n {tr} {tr} 92.8n {per})
+vp2eb p2ebs 0 pulse({vdd} 0 99n {tr} {tr} 92.8n {per})
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1e p1es p1e 100
+rp1eb p1ebs p1eb 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp2e p2es p2e 100
+rp2eb p2ebs p2eb 100
+
+* logic: enable at 20 ns, reset for 12 clocks, then the p and m decisions
+* of both stages in turn as a zero input gives
+ven ens 0 pwl(0 0 20n 0 20.5n {vdd})
+ren ens en 100
+vrst rsts 0 pwl(0 {vdd} {12 * per} {vdd} {12 * per + tr} 0)
+rrst rsts rst 100
+vdp dps 0 pulse(0 {vdd} 101.5n {tr} {tr} {per - 101n} {2 * per})
+rd1p dps d1p 100
+rd2p dps d2p 100
+vdm dms 0 pulse(0 {vdd} {per + 101.5n} {tr} {tr} {per - 101n} {2 * per})
+rd1m dms d1m 100
+rd2m dms d2m 100
+
+xbias ibias en vbn vbnc vbp vbpc vddb vss gleak_bias
+xdut vinp vinm vcm vcmi vrefp vrefn outp outm p1 p1b p1e p1eb p2 p2b p2e p2eb d1p d1m d2p d2m rst en
++ vbn vbnc vbp vbpc vdd vss gleak_integ2
+xbias2 ibias2 en vbn2 vbnc2 vbp2 vbpc2 vddb vss gleak_bias
+xref vinp2 vinm2 vcm vcmi vrefp vrefn outp2 outm2 p1 p1b p1e p1eb p2 p2b p2e p2eb d1p d1m d2p d2m rst en
++ vbn2 vbnc2 vbp2 vbpc2 vdd vss gleak_integ2
+
+* common-mode step: 1 pF mim a side from one stepped source, and the same
+* caps from a steady source on the reference copy
+vstep st 0 pwl(0 0 {tstep} 0 {tstep + 1n} {vjump})
+rstep st stp 10
+vsteady sq 0 0
+rsteady sq sqp 10
+xcxp stp outp sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
+xcxm stp outm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
+xcxp2 sqp outp2 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
+xcxm2 sqp outm2 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
+
+* load: comparator 2 input
+xccp outp vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+xccm outm vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+xccp2 outp2 vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+xccm2 outm2 vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
+
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+.save v(outp) v(outm) v(outp2) v(outm2)
+
+.control
+tran 0.5n 5608.75n 0 0.5n
+let ts = 3265e-9
+let pr = 195.3125e-9
+let t1 = ts + pr
+let tfin = ts + 12 * pr - 1e-9
+let dcm = (v(outp) + v(outm) - v(outp2) - v(outm2)) / 2
+meas tran step_peak max dcm from=$&ts to=$&t1
+meas tran dcm_final find dcm at=$&tfin
+let away = abs(dcm - dcm_final)
+meas tran tlast when away=1m fall=last
+let below = dcm_final - dcm
+meas tran under max below from=$&ts to=$&tfin
+if (step_peak > 0.04) & (step_peak < 0.06) & (tlast > ts) & (tlast < ts + 11 * pr)
+  let cm_step_mv = step_peak * 1e3
+  let cm_settle_clocks = (tlast - ts) / pr
+  let cm_overshoot_pct = 100 * max(under, 0) / step_peak
+  echo "cm_step_mv = $&cm_step_mv"
+  echo "cm_settle_clocks = $&cm_settle_clocks"
+  echo "cm_overshoot_pct = $&cm_overshoot_pct"
+else
+  echo "cm_step2: step or settling out of range"
+end
+.endc
+.end
