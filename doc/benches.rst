@@ -72,7 +72,7 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - cm_settle_clocks, cm_overshoot_pct
      - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
        outputs in phi2; their difference is the step response
-     - 83 s, 84 s
+     - 76 to 95 s
 
 The times are wall times of ``signoff sim`` on this machine, the four corners run in parallel for
 the block benches and the analysis time of one run for the modulator-level benches.
@@ -122,40 +122,47 @@ with one real pole at z = 0.5 the decay would have no overshoot. The rows allow 
 A step at the outputs is the milder case. It leaves the charge on the CMC node unchanged, so the
 continuous path through CC to the gates of the top sources pulls the common mode back within a
 fraction of a clock, and the switched path sees only what is left at the next phi1. The
-schematic runs of ``signoff sim`` at tt and ss_cold show this.
+schematic runs of ``signoff sim``, one corner at a time, show this.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - Step
+   * - Corner
+     - Stage-1 step
      - cm_settle_clocks
      - cm_overshoot_pct
-   * - cm_step1
-     - tt
+     - Stage-2 step
+     - cm_settle_clocks
+     - cm_overshoot_pct
+   * - tt
      - 50.2 mV
      - 0.29
      - 0.001
-   * - cm_step1
-     - ss_cold
+     - 50.4 mV
+     - 0.83
+     - 0.004
+   * - ss
+     - 53.6 mV
+     - 0.30
+     - 0.002
+     - 53.5 mV
+     - 0.87
+     - 0.005
+   * - ss_cold
      - 51.7 mV
      - 0.29
      - 0.004
-   * - cm_step2
-     - tt
-     - 52.4 mV
-     - 0.84
-     - 0.004
-   * - cm_step2
-     - ss_cold
-     - 55.2 mV
+     - 53.1 mV
      - 0.82
+     - 0.005
+   * - ff
+     - 49.2 mV
+     - 0.30
+     - 0.002
+     - 49.3 mV
+     - 0.86
      - 0.005
 
 In stage 1 the common mode is back within 1 mV 57 ns after the step. In stage 2 it returns with a
 time constant of about 15 ns, and the figure is set by a bump of about 1.2 mV at the first phi1
 after the step, which halves at each later phi1.
-The stage-2 runs above were made with a 78 mV source step, since lowered to 75 mV to bring the
-step nearer 50 mV.
-
