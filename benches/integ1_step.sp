@@ -96,7 +96,7 @@ let v1 = v(outp) - v(outm)
 meas tran vstart find v1 at=2640.56n
 meas tran vfinal find v1 at=3130.86n
 let err = abs(v1 - vfinal)
-meas tran tlast when err=0.5m fall=last
+meas tran tlast when err=0.5m fall=last to=3130.86n
 let step = vfinal - vstart
 echo "step_v = $&step"
 if (step > 0.45) & (step < 0.55) & (tlast > 2.6406e-06)

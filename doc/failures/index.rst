@@ -26,6 +26,8 @@ netlists with estimated wire loads), simulated by ``signoff sim`` with the bench
      - switch_ron
    * - summing_node_drift
      - integ1_loop and integ1_step
+   * - integ1_step_window
+     - integ1_step, on the stage-1 schematic without wire loads
    * - modulator_run_time, flip_flop_miss
      - modulator
    * - shared_fixture_slowdown
