@@ -27,6 +27,8 @@ except the layout notes, whose results come from the sign-off checks of the draw
      - switch_ron
    * - summing_node_drift
      - integ1_loop and integ1_step
+   * - integ1_step_window
+     - integ1_step, on the stage-1 schematic without wire loads
    * - modulator_run_time, flip_flop_miss
      - modulator
    * - shared_fixture_slowdown
