@@ -54,17 +54,20 @@ corners: netlists
 model cal flow datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
-# drawn stage-1 integrator; the generator prints every box, so its output goes to a log
+# drawn cells; a generator prints every box, so its output goes to a log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := gleak_integ1 gleak_bias
 
-# always redrawn (3 s), so that a patched copy of the script is never judged by an older GDS
+# always redrawn (3 s), so that a patched copy of a script is never judged by an older GDS
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/gleak_integ1.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gleak_integ1.tcl > build/layout/draw.log 2>&1 \
-	  || { tail -20 build/layout/draw.log; exit 1; }
-	@grep -q '^gleak_integ1: ' build/layout/draw.log || { tail -20 build/layout/draw.log; exit 1; }
-	@test -s build/layout/gleak_integ1.gds
+	for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 \
+	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  grep -q "^$$cell: " build/layout/$$cell.log || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 core: netlists layout
 	signoff run -j 2 signoff/gleak_integ1.toml

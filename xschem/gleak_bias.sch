@@ -115,35 +115,3 @@ C {lab_pin.sym} 1060 1130 0 0 {name=l66 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1100 1160 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 1130 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {vbnc to vss in power-down} 1120 1175 0 0 0.2 0.2 {}
-C {capa.sym} 0 1330 0 0 {name=CWVBN m=1 value=5f}
-C {lab_pin.sym} 0 1300 0 0 {name=l69 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 0 1360 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {wire load} 40 1375 0 0 0.2 0.2 {}
-C {capa.sym} 360 1330 0 0 {name=CWVBNC m=1 value=5f}
-C {lab_pin.sym} 360 1300 0 0 {name=l71 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 360 1360 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {wire load} 400 1375 0 0 0.2 0.2 {}
-C {capa.sym} 720 1330 0 0 {name=CWVBP m=1 value=5f}
-C {lab_pin.sym} 720 1300 0 0 {name=l73 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 720 1360 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {wire load} 760 1375 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1330 0 0 {name=CWVBPC m=1 value=5f}
-C {lab_pin.sym} 1080 1300 0 0 {name=l75 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1080 1360 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {wire load} 1120 1375 0 0 0.2 0.2 {}
-C {capa.sym} 1440 1330 0 0 {name=CWCS1 m=1 value=5f}
-C {lab_pin.sym} 1440 1300 0 0 {name=l77 sig_type=std_logic lab=CS1}
-C {lab_pin.sym} 1440 1360 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {wire load} 1480 1375 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1330 0 0 {name=CWCS3 m=1 value=5f}
-C {lab_pin.sym} 1800 1300 0 0 {name=l79 sig_type=std_logic lab=CS3}
-C {lab_pin.sym} 1800 1360 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {wire load} 1840 1375 0 0 0.2 0.2 {}
-C {capa.sym} 0 1530 0 0 {name=CWENB m=1 value=5f}
-C {lab_pin.sym} 0 1500 0 0 {name=l81 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 0 1560 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {wire load} 40 1575 0 0 0.2 0.2 {}
-C {capa.sym} 360 1530 0 0 {name=CWIBIAS m=1 value=5f}
-C {lab_pin.sym} 360 1500 0 0 {name=l83 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 360 1560 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {wire load} 400 1575 0 0 0.2 0.2 {}

@@ -1,0 +1,462 @@
+# gleak_bias from the kit's device generators, run by magic -dnull in the project root
+
+# device sizes
+# W is the schematic's total width, and fingers (per piece) and pieces are the layout's. Parallel
+# pieces merge in LVS, so a matched device is split for interdigitation. Devices shorter than
+# 0.35 um keep one finger a piece, because the generator puts every second gate contact on top.
+#   name     kind      W     L     fingers pieces  drain  gate   source body
+set devices {
+    MIN      nfet      2     1     1   2   IBIAS  IBIAS  VSS    VSS
+    MN1      nfet      2     1     1   2   VBP    VBN    VSS    VSS
+    MN2      nfet      2     1     1   2   VBPC   VBN    VSS    VSS
+    MN3      nfet      0.5   1.5   1   1   VBNC   VBNC   VSS    VSS
+
+    MP1      pfet      4     1     1   2   CS1    VBP    VDD    VDD
+    MP3      pfet      4     1     1   2   CS3    VBP    VDD    VDD
+    MP1C     pfet      16    1     2   2   VBP    VBPC   CS1    VDD
+    MP3C     pfet      16    1     2   2   VBNC   VBPC   CS3    VDD
+    MP2      pfet      1     1.5   1   1   VBPC   VBPC   VDD    VDD
+
+    MSWN     nfet      1     0.15  1   1   VBN    EN     IBIAS  VSS
+    MOFFN    nfet      0.5   0.15  1   1   VBN    ENB    VSS    VSS
+    MOFFN3   nfet      0.5   0.15  1   1   VBNC   ENB    VSS    VSS
+    MINVN    nfet      0.5   0.15  1   1   ENB    EN     VSS    VSS
+    MSWP     pfet_hvt  2     0.15  1   1   VBN    ENB    IBIAS  VDD
+    MOFFP1   pfet_hvt  0.5   0.15  1   1   VBP    EN     VDD    VDD
+    MOFFP2   pfet_hvt  0.5   0.15  1   1   VBPC   EN     VDD    VDD
+    MINVP    pfet_hvt  1     0.15  1   1   ENB    EN     VDD    VDD
+}
+
+# dummies, each shorted to one net so that LVS drops it
+#   name     kind      W per finger  L   fingers  net
+set dummies {
+    DN       nfet      1     1     1   VSS
+    DP       pfet      2     1     1   VDD
+    DPC      pfet      4     1     2   VDD
+}
+
+# rows from the bottom, with pieces as NAME.INDEX and dummies by name
+# The diode and mirror pieces sit in common-centroid order, each row between dummies.
+set rows {
+    {nmos  VSS  {DN MN1.0 MIN.0 MN2.0 MN2.1 MIN.1 MN1.1 DN MN3}}
+    {nmos  VSS  {MSWN MOFFN MOFFN3 MINVN}}
+    {pmos  VDD  {MSWP MOFFP1 MOFFP2 MINVP MP2}}
+    {pmos  VDD  {DP MP1.0 MP3.0 MP3.1 MP1.1 DP}}
+    {pmos  VDD  {DPC MP1C.0 MP3C.0 MP3C.1 MP1C.1 DPC}}
+}
+
+set ports {IBIAS EN VBN VBNC VBP VBPC VDD VSS}
+
+# geometry, um
+set grid 0.005
+set device_gap 1.0
+set track_pitch 0.8
+set track_width 0.4
+set channel_margin 0.8
+set spine_pitch 0.8
+set spine_width 0.3
+set stub_width 0.2
+set row_gap 0.6
+
+set kit_names {
+    nfet     sky130_fd_pr__nfet_01v8
+    pfet     sky130_fd_pr__pfet_01v8
+    pfet_hvt sky130_fd_pr__pfet_01v8_hvt
+}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell_dir [file normalize $out_dir/cells]
+file mkdir $cell_dir
+
+# painting
+proc on_grid {value} {
+    return [expr {round($value / $::grid) * $::grid}]
+}
+
+proc to_um {value} {
+    return [format %.3fum [on_grid $value]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [to_um $x1] [to_um $y1] [to_um $x2] [to_um $y2]
+    paint $layer
+}
+
+proc paint_centered {layer x y width height} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc via1_at {x y} {
+    paint_centered metal1 $x $y 0.26 0.32
+    paint_centered metal2 $x $y 0.26 0.32
+    paint_centered via1 $x $y 0.26 0.26
+}
+
+# gate pads are short, so the metal1 enclosure runs sideways there
+proc gate_via_at {x y} {
+    paint_centered metal1 $x $y 0.32 0.26
+    paint_centered metal2 $x $y 0.26 0.32
+    paint_centered via1 $x $y 0.26 0.26
+}
+
+proc via2_at {x y} {
+    paint_centered metal2 $x $y 0.28 0.37
+    paint_centered metal3 $x $y 0.38 0.34
+    paint_centered via2 $x $y 0.28 0.28
+}
+
+proc tap_contact_at {x y} {
+    paint_centered locali $x $y 0.17 0.17
+    paint_centered mcon $x $y 0.17 0.17
+    paint_centered metal1 $x $y 0.32 0.32
+    paint_centered via1 $x $y 0.26 0.26
+    paint_centered metal2 $x $y 0.26 0.32
+}
+
+# generated cells
+# Each generated cell is written once and its rectangles read back, so that pins follow the
+# generator whatever the sizes in the tables.
+proc read_mag {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    set layer ""
+    set shapes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {0.01 * $numerator / double($denominator)}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            if {$layer eq "checkpaint"} continue
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $shapes
+}
+
+proc extent {shapes} {
+    set xmin 1e9; set ymin 1e9; set xmax -1e9; set ymax -1e9
+    dict for {layer rects} $shapes {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            set xmin [expr {min($xmin, $x1)}]
+            set ymin [expr {min($ymin, $y1)}]
+            set xmax [expr {max($xmax, $x2)}]
+            set ymax [expr {max($ymax, $y2)}]
+        }
+    }
+    return [list $xmin $ymin $xmax $ymax]
+}
+
+proc make_cell {generator args} {
+    set key [list $generator {*}$args]
+    if {[info exists ::made($key)]} {
+        return $::made($key)
+    }
+    set name [magic::gencell_makecell sky130::$generator {*}$args]
+    cellname filepath $name $::cell_dir
+    writeall force $name
+    set shapes [read_mag $::cell_dir/$name.mag]
+    set ::made($key) [list $name $shapes]
+    return $::made($key)
+}
+
+# S/D stripes, bottom gate pads and the tap ring's lower left corner
+proc mos_geometry {shapes} {
+    set stripes {}
+    set gates {}
+    foreach rect [dict get $shapes viali] {
+        lassign $rect x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {$y1 < 0 && $y2 > 0} {
+            lappend stripes [list $x $y1 $y2]
+        } elseif {$y2 <= 0} {
+            lappend gates [list $x $y1 $y2]
+        } else {
+            error "gate contact on top; give this device one finger a piece"
+        }
+    }
+    set ring {}
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {[dict exists $shapes $layer]} {
+            set ring [dict get $shapes $layer]
+        }
+    }
+    set left 1e9
+    set bottom 1e9
+    foreach rect $ring {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $left} {set left $x1; set corner_x [expr {($x1 + $x2) / 2.0}]}
+        if {$y1 < $bottom} {set bottom $y1; set corner_y [expr {($y1 + $y2) / 2.0}]}
+    }
+    return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $gates] $corner_x $corner_y]
+}
+
+# pieces and dummies as placeable items
+foreach {name kind width length fingers pieces drain gate source body} $devices {
+    set finger_width [expr {double($width) / ($fingers * $pieces)}]
+    for {set index 0} {$index < $pieces} {incr index} {
+        set item [expr {$pieces > 1 ? "$name.$index" : $name}]
+        set mos($item) [list $kind $finger_width $length $fingers $drain $gate $source $body]
+    }
+}
+foreach {name kind finger_width length fingers net} $dummies {
+    set mos($name) [list $kind $finger_width $length $fingers $net $net $net $net]
+}
+
+cellname create gleak_bias
+load gleak_bias
+box 0 0 0 0
+
+# items with their cell, extent, pins and gate straps
+proc build_item {item} {
+    if {![info exists ::mos($item)]} {
+        error "no device named $item"
+    }
+    lassign $::mos($item) kind finger_width length fingers drain gate source body
+    lassign [make_cell [dict get $::kit_names $kind] w $finger_width l $length nf $fingers \
+        guard 1 topc 0 botc 1 full_metal 1] cell shapes
+    lassign [mos_geometry $shapes] stripes gates corner_x corner_y
+    set pins {}
+    set index 0
+    foreach stripe $stripes {
+        lassign $stripe x y1 y2
+        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        lappend pins [list $net $x [expr {max(($y1 + $y2) / 2.0, $y2 - 0.3)}] up via1]
+        incr index
+    }
+    set straps {}
+    if {[llength $gates] > 0} {
+        lassign [lindex $gates 0] x y1 y2
+        lappend pins [list $gate $x [expr {($y1 + $y2) / 2.0}] down gate]
+        set last [lindex $gates end 0]
+        if {[llength $gates] > 1} {
+            lappend straps [list $x [expr {$y1 - 0.03}] $last [expr {$y2 + 0.03}]]
+        }
+    }
+    lappend pins [list $body $corner_x $corner_y down tap]
+    return [list $cell [extent $shapes] $pins $straps]
+}
+
+# placement
+set row_items {}
+foreach row $rows {
+    lassign $row type well items
+    set built {}
+    foreach item $items {
+        lappend built [concat [list $item] [build_item $item]]
+    }
+    lappend row_items [list $type $well $built]
+}
+
+load gleak_bias
+
+# row widths set the centre line
+set widest 0
+set widths {}
+foreach row $row_items {
+    lassign $row type well built
+    set width [expr {-$device_gap}]
+    foreach entry $built {
+        lassign [lindex $entry 2] x1 y1 x2 y2
+        set width [expr {$width + $x2 - $x1 + $device_gap}]
+    }
+    lappend widths $width
+    set widest [expr {max($widest, $width)}]
+}
+
+# channels: nets below and above each row
+set channels {}
+foreach row $row_items {
+    lassign $row type well built
+    set below {}
+    set above {}
+    foreach entry $built {
+        foreach pin [lindex $entry 3] {
+            lassign $pin net x y direction
+            if {$direction eq "down"} {
+                if {$net ni $below} {lappend below $net}
+            } else {
+                if {$net ni $above} {lappend above $net}
+            }
+        }
+    }
+    lappend channels [list [lsort $below] [lsort $above]]
+}
+
+# spines at the left edge for nets in two channels and for ports
+set seen [dict create]
+set channel_index 0
+foreach pair $channels {
+    foreach nets $pair {
+        foreach net $nets {
+            dict lappend seen $net $channel_index
+        }
+        incr channel_index
+    }
+}
+foreach net $ports {
+    if {![dict exists $seen $net]} {
+        dict set seen $net {}
+    }
+}
+set spines {}
+foreach net [lsort [dict keys $seen]] {
+    if {[llength [dict get $seen $net]] > 1 || $net in $ports} {
+        lappend spines $net
+    }
+}
+
+set core_left [expr {[llength $spines] * $spine_pitch + 2.0}]
+set centre [expr {$core_left + $widest / 2.0}]
+set spine_x [dict create]
+set index 0
+foreach net $spines {
+    dict set spine_x $net [expr {1.0 + $index * $spine_pitch}]
+    incr index
+}
+
+# tracks collect their x range as stubs land
+set tracks [dict create]
+set spans [dict create]
+proc track_key {channel net} {
+    return "$channel $net"
+}
+
+proc add_to_track {channel net x} {
+    set key [track_key $channel $net]
+    if {[dict exists $::spans $key]} {
+        lassign [dict get $::spans $key] xmin xmax
+        dict set ::spans $key [list [expr {min($xmin, $x)}] [expr {max($xmax, $x)}]]
+    } else {
+        dict set ::spans $key [list $x $x]
+    }
+}
+
+set y 0.0
+set channel_index 0
+set well_boxes {}
+set stubs {}
+foreach row $row_items width $widths pair $channels {
+    lassign $row type well built
+    lassign $pair below above
+
+    # channel below
+    set index 0
+    foreach net $below {
+        dict set tracks [track_key $channel_index $net] \
+            [expr {$y + $channel_margin + $index * $track_pitch}]
+        incr index
+    }
+    set below_channel $channel_index
+    incr channel_index
+    set y [expr {$y + 2 * $channel_margin + max(0, [llength $below] - 1) * $track_pitch}]
+
+    # the row, centred on the common line
+    set height 0
+    foreach entry $built {
+        lassign [lindex $entry 2] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    set middle [expr {$y + $height / 2.0}]
+    set x [expr {$centre - $width / 2.0}]
+    set row_left $x
+    foreach entry $built {
+        lassign $entry item cell bounds pins straps
+        lassign $bounds x1 y1 x2 y2
+        set origin_x [on_grid [expr {$x - $x1}]]
+        set origin_y [on_grid [expr {$middle - ($y1 + $y2) / 2.0}]]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [to_um $origin_x] [to_um $origin_y]
+        foreach strap $straps {
+            lassign $strap a b c d
+            paint_box metal1 [expr {$origin_x + $a}] [expr {$origin_y + $b}] \
+                [expr {$origin_x + $c}] [expr {$origin_y + $d}]
+        }
+        foreach pin $pins {
+            lassign $pin net pin_x pin_y direction kind
+            set px [expr {$origin_x + $pin_x}]
+            set py [expr {$origin_y + $pin_y}]
+            set channel [expr {$direction eq "down" ? $below_channel : $below_channel + 1}]
+            lappend stubs [list $channel $net $px $py $kind]
+            add_to_track $channel $net $px
+        }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    }
+    if {$type eq "pmos"} {
+        lappend well_boxes [list [expr {$row_left - 0.3}] [expr {$y - 0.3}] \
+            [expr {$x - $device_gap + 0.3}] [expr {$y + $height + 0.3}]]
+    }
+    set y [expr {$y + $height}]
+
+    # channel above
+    set index 0
+    foreach net $above {
+        dict set tracks [track_key $channel_index $net] \
+            [expr {$y + $channel_margin + $index * $track_pitch}]
+        incr index
+    }
+    incr channel_index
+    set y [expr {$y + 2 * $channel_margin + max(0, [llength $above] - 1) * $track_pitch + $row_gap}]
+}
+
+# wells
+foreach well $well_boxes {
+    paint_box nwell {*}$well
+}
+
+# stubs from pins to tracks
+foreach stub $stubs {
+    lassign $stub channel net x y kind
+    set track_y [dict get $tracks [track_key $channel $net]]
+    switch $kind {
+        via1 {via1_at $x $y}
+        gate {gate_via_at $x $y}
+        tap {tap_contact_at $x $y}
+    }
+    paint_box metal2 [expr {$x - $stub_width / 2.0}] [expr {min($y, $track_y)}] \
+        [expr {$x + $stub_width / 2.0}] [expr {max($y, $track_y)}]
+    via2_at $x $track_y
+}
+
+# tracks, joined to their spines
+set spine_span [dict create]
+dict for {key track_y} $tracks {
+    lassign $key channel net
+    lassign [dict get $spans $key] xmin xmax
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        set xmin [expr {min($xmin, $sx)}]
+        via2_at $sx $track_y
+        dict lappend spine_span $net $track_y
+    }
+    paint_box metal3 [expr {$xmin - 0.2}] [expr {$track_y - $track_width / 2.0}] \
+        [expr {$xmax + 0.2}] [expr {$track_y + $track_width / 2.0}]
+}
+
+# spines and labels
+dict for {net x} $spine_x {
+    if {![dict exists $spine_span $net]} {
+        dict set spine_span $net [list 1.0 2.0]
+    }
+    set span [lsort -real [dict get $spine_span $net]]
+    set y1 [expr {[lindex $span 0] - 0.3}]
+    set y2 [expr {[lindex $span end] + 0.3}]
+    paint_box metal2 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
+    box [to_um [expr {$x - $spine_width / 2.0}]] [to_um $y1] [to_um [expr {$x + $spine_width / 2.0}]] \
+        [to_um [expr {$y1 + 0.3}]]
+    label $net c metal2
+    if {$net in $ports} {
+        port make
+    }
+}
+
+select top cell
+puts "gleak_bias: [box size] um"
+cellname filepath gleak_bias [file normalize $out_dir]
+writeall force gleak_bias
+gds write [file normalize $out_dir/gleak_bias.gds]
+quit -noprompt
