@@ -111,8 +111,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches |
-| `make layout` | draws the stage-1 integrator into build/layout with Magic |
-| `make core` | draws it and runs `signoff run signoff/gleak_integ1.toml` |
+| `make layout` | draws the stage-1 integrator and the bias generator into build/layout with Magic |
+| `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
 | `.ci/run` | what CI runs on a clean clone |
@@ -130,7 +130,7 @@ The tools are xschem, ngspice, Magic, Tcl 8.6 and GNU make, with the SKY130 PDK 
 | xschem | leaf-cell schematics |
 | spice | gleak_mod |
 | benches | ngspice decks and their Tcl measurement scripts |
-| layout | the Magic script that draws the stage-1 integrator, and its plot script |
+| layout | the Magic scripts that draw the stage-1 integrator and the bias generator, and the plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record and design notes |
