@@ -1,10 +1,12 @@
-Layout of the stage-1 integrator
-================================
+Layout of the stage-1 integrator and its bias generator
+=======================================================
 
 gleak_integ1 is drawn by ``layout/gleak_integ1.tcl``, a Magic script that places the kit's
 device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them with plain
-boxes. ``make layout`` writes ``build/layout/gleak_integ1.gds``, and ``make core`` draws it and
-runs ``signoff run signoff/gleak_integ1.toml``. Device sizes, the capacitor array and the row
+boxes. The bias generator gleak_bias, whose outputs the integrator's step bench uses, is drawn
+the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
+``build/layout/gleak_integ1.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
+both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together. Device sizes, the capacitor array and the row
 contents are tables at the top of the script, so a changed cascode width or an added CMFB device
 is one line.
 
@@ -70,37 +72,88 @@ The summing nodes SP and SM run on tracks between VSS tracks, with an empty slot
 and their spines between two VSS spines. In the extraction below, their largest coupling to
 another signal net is 2.6 fF, from SP to TAIL at the input pair.
 
+Bias generator
+--------------
+
+``layout/gleak_bias.tcl`` carries the integrator script's row, channel and spine router without
+the capacitor and shield handling, and its own tables of devices, dummies and rows. The cell is
+45.1 um wide and 59.7 um tall (2,692 um²), with every spine on the left edge. Rows, from the
+bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - NMOS diode MIN and mirrors MN1 and MN2 between dummies, then the VBNC diode MN3
+   * - 2
+     - NMOS switches MSWN, MOFFN, MOFFN3 and the inverter's MINVN
+   * - 3
+     - PMOS switches MSWP, MOFFP1, MOFFP2 and MINVP, all hvt, then the VBPC diode MP2
+   * - 4
+     - PMOS units MP1 and MP3 between dummies
+   * - 5
+     - PMOS cascodes MP1C and MP3C between dummies
+
+MIN, MN1 and MN2 are each split into two 1/1 pieces placed MN1 MIN MN2 MN2 MIN MN1, so the
+three share one centroid. MP1 and MP3 (two 2/1 pieces each) and MP1C and MP3C (two pieces of
+two 4/1 fingers each) are placed ABBA, so the diode stack and its copy in the VBNC branch share
+a centroid too. MN3 and MP2 have no partner in the cell and sit at the row ends. Each device
+carries the generator's tap ring, on VSS for NMOS and on VDD for PMOS, so the cell needs no
+outside tap and VSS is its only ground. The 8 ports are labelled on their metal2 spines in the
+top cell.
+
+The schematic no longer carries estimated wire loads, since the drawn cell has real ones. The
+extraction gives each bias output 26 to 38 fF of wiring in all (VBN 25.9, VBNC 37.6, VBP 36.7,
+VBPC 37.9 fF), against the 5 fF that the schematic used to estimate. The routing was not
+compacted to bring this down. signoff/gleak.toml still simulates the
+schematic of gleak_bias, now without any wire load, so its bias rows read lighter loads than the
+drawn cell has.
+
 Results
 -------
 
-All figures come from ``make core``, which drew the GDS and ran ``signoff run -j 2
-signoff/gleak_integ1.toml`` on this machine in 2 min 44 s. The bench ran on the extracted layout
-of gleak_integ1 with the schematic of gleak_bias.
+All figures come from ``make core``, which netlisted, drew both cells and ran ``signoff run -j 2
+signoff/gleak_integ1.toml`` on this machine in 2 min 44 s, with the verdict SIGNOFF PASS. The
+bench ran on the extracted layouts of both gleak_integ1 and gleak_bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
+     - gleak_integ1
+     - gleak_bias
      - Time
    * - drc (KLayout deck and Magic full rules)
      - no violation
-     - 23 s
+     - no violation
+     - 20 s
    * - lvs (netgen)
      - 119 devices and 27 ports match
-     - 5 s
+     - 17 devices and 8 ports match
+     - 6 s
    * - pex (Magic, capacitance only)
-     - 2772 fF of wiring capacitance
-     - 5 s
+     - 2777 fF of wiring
+     - 223 fF of wiring
+     - 6 s
+   * - area
+     - 63,235 um²
+     - 2,692 um²
+     -
    * - integ1_step
-     - settle_ns 44.2 (tt), 55.1 (ss), 43.9 (ss_cold), 45.3 (ff), limit 85
-     - 151 s
+     - settle_ns 47.7 (tt), 59.0 (ss), 47.3 (ss_cold), 49.1 (ff), limit 85
+     -
+     - 147 s
    * - fault layout_dummy_on_summing
      - caught by lvs
-     - 8 s
+     -
+     - 10 s
 
-The settling row stays open, because signoff holds a row as met on the schematic while any cell
-of its bench, here gleak_bias, has no layout.
+For comparison, the same bench was run on the extracted gleak_integ1 with the schematic of
+gleak_bias, which has no wire load, through a copy of the configuration that gives gleak_bias no
+layout (``--only spec``). It settled in 44.2 (tt), 55.0 (ss), 43.8 (ss_cold) and 45.3 ns (ff), so
+the extracted bias cell adds 3.5 to 4.0 ns at every corner.
 
 From ``signoff extract signoff/gleak_integ1.toml gleak_integ1``, the summing nodes carry about
 200 fF of wiring each, of which 95 fF is the fringe between each Cf1 group's plates and so adds

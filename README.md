@@ -54,8 +54,11 @@ coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
 `signoff run` of CI on a clean clone on 2026-12-20, at the tt, ss, ss_cold and ff corners unless
 a row names fewer. The model and the calibration are not built yet. The drawn stage-1 integrator
-is judged in a configuration of its own, whose results are in the document Layout of the
-stage-1 integrator, so no figure here comes from the model or from an extracted layout.
+and bias generator are judged in a configuration of their own, whose results are in the document
+Layout of the stage-1 integrator and its bias generator, so no figure here comes from the model
+or from an extracted layout. Since that run, the estimated wire loads of gleak_bias have left its
+schematic, because its drawn cell carries real ones, so the whole-modulator configuration now
+simulates that schematic with no wire load. The rows above were not rerun after that change.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
