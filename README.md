@@ -54,8 +54,11 @@ coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
 Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
 `signoff run` of CI on a clean clone on 2026-12-20, at the tt, ss, ss_cold and ff corners unless
 a row names fewer. The model and the calibration are not built yet. The drawn stage-1 integrator
-is judged in a configuration of its own, whose results are in the document Layout of the
-stage-1 integrator, so no figure here comes from the model or from an extracted layout.
+and bias generator are judged in a configuration of their own, whose results are in the document
+Layout of the stage-1 integrator and its bias generator, so no figure here comes from the model
+or from an extracted layout. Since that run, the estimated wire loads of gleak_bias have left its
+schematic, because its drawn cell carries real ones, so the whole-modulator configuration now
+simulates that schematic with no wire load. The rows above were not rerun after that change.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -111,8 +114,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches |
-| `make layout` | draws the stage-1 integrator into build/layout with Magic |
-| `make core` | draws it and runs `signoff run signoff/gleak_integ1.toml` |
+| `make layout` | draws the stage-1 integrator and the bias generator into build/layout with Magic |
+| `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
 | `.ci/run` | what CI runs on a clean clone |
@@ -130,7 +133,7 @@ The tools are xschem, ngspice, Magic, Tcl 8.6 and GNU make, with the SKY130 PDK 
 | xschem | leaf-cell schematics |
 | spice | gleak_mod |
 | benches | ngspice decks and their Tcl measurement scripts |
-| layout | the Magic script that draws the stage-1 integrator, and its plot script |
+| layout | the Magic scripts that draw the stage-1 integrator and the bias generator, and the plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record and design notes |
