@@ -116,9 +116,29 @@ README.
        configuration of kind models judges the schematic, whose estimated wire loads can be lighter
        than the routed capacitor array.
      - major
-     - A configuration of kind analog for the drawn stage-1 integrator will hold these three
-       limits on its extracted netlist at all four corners.
-     - Not built yet: listed in signoff/pending until the drawn core runs.
+     - gleak_integ1 and gleak_bias are drawn. signoff/gleak_integ1.toml, of kind analog, holds
+       the settling row on their extraction, and signoff/gleak.toml simulates the extraction in
+       every bench that uses them.
+     - drc, lvs and pex of both cells, and integ1_step at four corners, in signoff/gleak_integ1.toml.
+       ota1_gain, integ1_step and integ1_loop on the extraction in signoff/gleak.toml.
+   * - D3
+     - The stage-1 output common mode sat 45 to 51 mV below VCM at ss_cold, with and without RST,
+       and no row held it.
+     - minor
+     - The top sources of both OTAs are widened a few percent so that their current at VBP
+       matches the sinks less half the tail at the middle of the corners. The stage-1 width is
+       centred on the extraction, which moves the common mode up by about 10 mV.
+     - Own rows at every corner: integ1_cm and integ2_cm (loop benches, RST high) and
+       integ1_cm_clocked (gain bench, integrating) within +-25 mV. The comparator bench decides
+       at 0.875 V and 0.925 V as well as 0.9 V.
+   * - D4
+     - The stage-1 gain cleared 42 dB at ff by 0.16 dB on the 0.4 to 0.6 V chord, on the
+       schematic, before extraction and mismatch.
+     - major
+     - The gain bench walks v1 over +-0.6 V in 0.2 V chords and takes the smallest. The NMOS
+       cascodes went from L = 0.17 um to 0.2 um (W = 8 um).
+     - ota1_gain at every corner on the extraction, and own row ota1_gain_mismatch over 30
+       fixed-seed samples at ff.
    * - D5
      - The CMFB loops of both integrators had no stability bench. Their settling showed only in
        the start-up bench, while the specification asks that each feedback amplifier's stability
