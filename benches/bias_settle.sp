@@ -1,9 +1,9 @@
-bias_settle: gleak_bias wake-up into both integrators, and its supply current
+bias_settle: gleak_bias wake-up into both integrators and both comparators, and its supply current
 * EN rises at 200 ns with the clocks stopped (every switch open), so the bias
-* lines see only the ota gates.  Each output is timed to the last moment it
-* leaves a 10 mV band around its value at 3 us.  The bias cell has a supply
-* of its own, so its current is read alone, in power-down before EN rises
-* and active at the end.
+* lines see only the ota and preamp gates.  Each output is timed to the last
+* moment it leaves a 10 mV band around its value at 3 us.  The bias cell has a
+* supply of its own, so its current is read alone, in power-down before EN
+* rises and active at the end.
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -38,6 +38,8 @@ x1 vcm vcm vcm vcmi vrefp vrefn o1p o1m low high low high low high low high low 
 + vbn vbnc vbp vbpc vdd vss gleak_integ1
 x2 vcm vcm vcm vcmi vrefp vrefn o2p o2m low high low high low high low high low low low low low en
 + vbn vbnc vbp vbpc vdd vss gleak_integ2
+xc1 vcm vcm low low low high low en vcm vrefp vrefn vbn vbp d1 d1b y1 vdd vss gleak_comp
+xc2 vcm vcm low low low high low en vcm vrefp vrefn vbn vbp d2 d2b y2 vdd vss gleak_comp
 
 .option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 .save v(vbn) v(vbnc) v(vbp) v(vbpc) i(vddb)

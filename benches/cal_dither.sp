@@ -61,14 +61,18 @@ xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 * against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
 * 1.7 mV a clock in v2
 .option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
-.save v(vdd) v(dith) v(y1) v(q1)
+.save v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm)
 .tran {tclk/20} {tstop}
 
 .control
 run
 rusage all
-linearize v(vdd) v(dith) v(y1) v(q1)
-wrdata cal_dither.dat v(vdd) v(dith) v(y1) v(q1)
+linearize v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm)
+
+* the capacitors of this run's mim model, written beside the samples
+let ccal = v(vdd) * 0 + @c.xmod.xint1.xccalp.c1[capacitance]
+let cs1 = v(vdd) * 0 + @c.xmod.xint1.xcsp0.c1[capacitance] + @c.xmod.xint1.xcsp1.c1[capacitance] + @c.xmod.xint1.xcsp2.c1[capacitance] + @c.xmod.xint1.xcsp3.c1[capacitance]
+wrdata cal_dither.dat v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm) ccal cs1
 quit
 .endc
 .end

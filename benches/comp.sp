@@ -1,6 +1,6 @@
 gleak_comp testbench: decision time and dither threshold shift
 
-.param vcm=0.9 vrefp=1.3 vrefn=0.5 fs=0.8
+.param vcm=0.9 vic=0.9 vrefp=1.3 vrefn=0.5 fs=0.8
 .param tfall=2n tedge=0.5n tstrb=1.5n tlow=100n period=195.3125n
 .param t1={tfall+20n} t2={t1+period} t3={t2+period} t4={t3+period} htog=0.5m
 .options reltol=1e-4 abstol=1e-12 vntol=1e-7 method=gear
@@ -9,7 +9,7 @@ gleak_comp testbench: decision time and dither threshold shift
 vdd vdd 0 {vdd}
 vaux vaux 0 {vdd}
 
-* references and common mode
+* references, common mode and the input common mode
 vvcm vcms 0 {vcm}
 rvcm vcms vcm 50
 cvcm vcm 0 100p
@@ -19,6 +19,7 @@ cvrp vrefp 0 100p
 vvrn vrns 0 {vrefn}
 rvrn vrns vrefn 50
 cvrn vrefn 0 100p
+vvic vicn 0 {vic}
 
 * bias units as gleak_bias makes them
 ibn 0 vbn 10u
@@ -29,11 +30,11 @@ xbp vbp vbp vaux vaux sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 * The inputs see 500 ohm and 20 pF a side, more than the stage-1 OTA output
 * impedance. The toggle steps the input by +-1 mV on each clock of the
 * decision-time run and is still zero while a threshold is searched.
-vinp inps inpt dc {vcm}
+vinp inps inpt dc {vic}
 vtogp inpt 0 pwl(0 0 {t1} 0 {t1+1n} {htog} {t2} {htog} {t2+1n} {-htog} {t3} {-htog} {t3+1n} {htog} {t4} {htog} {t4+1n} {-htog})
 rinp inps inp 500
 cinp inp 0 20p
-vinm inms inmt dc {vcm}
+vinm inms inmt dc {vic}
 vtogm inmt 0 pwl(0 0 {t1} 0 {t1+1n} {-htog} {t2} {-htog} {t2+1n} {htog} {t3} {htog} {t3+1n} {-htog} {t4} {-htog} {t4+1n} {htog})
 rinm inms inm 500
 cinm inm 0 20p
@@ -64,10 +65,12 @@ xyp yl y vaux vaux sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad=0.1856 as=0
 cwy y 0 5f
 
 .control
-save d db y strb vdd i(vdd) xdut.tail
+save d db y strb vdd i(vdd) xdut.tail vicn
 op
 let tail = v(xdut.tail)
 echo "tail_v = $&tail"
+let common = v(vicn)
+set vic = "$&common"
 let vsupply = v(vdd)
 set vs = "$&vsupply"
 let vhalf = vsupply / 2
@@ -95,8 +98,8 @@ while k lt 3
   while step lt 12
     let mid = ($lo + $hi) / 2
     set midv = "$&mid"
-    alter vinp dc = 0.9 + $midv / 2
-    alter vinm dc = 0.9 - $midv / 2
+    alter vinp dc = $vic + $midv / 2
+    alter vinm dc = $vic - $midv / 2
     tran 50p 8n 0 100p
     let last = length(time) - 1
     let dup = v(d)[last] gt v(db)[last]
@@ -139,8 +142,8 @@ alter vden dc = 0
 alter vdith dc = 0
 let base = thr[0]
 set basev = "$&base"
-alter vinp dc = 0.9 + $basev / 2
-alter vinm dc = 0.9 - $basev / 2
+alter vinp dc = $vic + $basev / 2
+alter vinm dc = $vic - $basev / 2
 tran 50p 980n 0 200p
 let tper = 195.3125e-9
 let wrong = 0

@@ -36,17 +36,18 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - 21 s a sample
    * - switch_ron
      - ron_c_ns
-     - operating points of every switch at its signal level, times its capacitor
-     - 4 s
+     - operating points of every switch of both integrators and of the comparator at its signal
+       level, times its capacitor
+     - 6 s
    * - bias_settle
      - settle_us
-     - gleak_bias loaded by both integrators, from EN rising
+     - gleak_bias loaded by both integrators and both comparators, from EN rising
      - 6 s
    * - comp
      - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
      - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
-       run at 1 mV either side of the threshold
-     - 12 s
+       run at 1 mV either side of the threshold, with the inputs at the common mode vic
+     - 12 s, 3 min 43 s for 30 mismatch samples
    * - clkgen
      - gap, early phase, strobe, skew and current figures
      - 8 clocks, then power-down with CLK held low
@@ -64,10 +65,10 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
      - 10 s
    * - cal_dither
-     - dither_agree_pct
+     - dither_agree_pct, cal_input_error_fs, ones1_density
      - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
        input, 64 clocks
-     - 259 s at tt
+     - 259 s at tt, 7 to 9 minutes of CPU a corner on a loaded machine
    * - cm_step1, cm_step2
      - cm_settle_clocks, cm_overshoot_pct
      - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
@@ -89,6 +90,59 @@ mean(y1) + (v1[N] - v1[0]) / (a1 N), less the measured input. Stage 2 is held ag
 v1/a1 - y1 in the same way, with a2. The figure is the larger of the two, so that it shows
 analog error and not the window's quantization residue. The bench also fits
 v1[n+1] = p v1[n] + g a1 (x - y1[n]) by least squares and prints the leak 1 - p and g a1.
+
+The cal_dither bench checks the CAL select. With CAL high the input is held at VCM, and the
+CAL capacitor (XCCALP) takes Ccal (VREFP - VCM) onto the positive side each clock, an input of
+Ccal (VREFP - VCM) / (Cs1 FS) with FS = VREFP - VREFN. The bench reads the capacitance of XCCALP
+and of the four XCSP units from the run's own MIM model and writes them beside the samples. The
+script fits v1[n+1] = p v1[n] + g a1 (x - y1[n]) with x unknown over the 64 CAL clocks and prints
+x as cal_input_fs, the capacitor-ratio value as cal_input_expected_fs and their difference as
+cal_input_error_fs. The fit carries the leak because the summed estimate mean(y1) + (v1[N] -
+v1[0]) / (a1 N), printed as cal_input_sum_fs, reads 0.0006 FS low at tt. A select that lets the
+input through gives an input near +0.5 FS and a ones density near 0.75.
+
+The comparator bench feeds its inputs at the common mode vic, 0.9 V unless the row sets it,
+while VCM, to which the dither plates return, stays at 0.9 V. The decision-time row runs it at
+0.875, 0.9 and 0.925 V, the band in which the integrator outputs are held. The offset and dither
+rows over mismatch run the same bench for 30 fixed-seed samples at tt, and the offset row holds
+the mean and 3 sigma of the threshold with DEN low.
+
+The switch bench holds the clocks, CAL, the decisions, DEN and DITH at DC in each phase and forces
+1 uA through one closed switch at a time, with the OTAs and the preamp biased off and floating
+nodes held through 1 GOhm. Each switch is read at its signal levels, as listed below, and its
+resistance is multiplied by the capacitor that it charges, taken from the kit's MIM model with its
+wire and gate loads. The two comparators are one cell, so one instance stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches
+     - Levels (V)
+     - Capacitor
+   * - input and comparator track switches
+     - 0.6, 0.75, 0.9, 1.05, 1.2
+     - Cs1 or Cs2, or the two hold units with the dither unit
+   * - top plate, summing node
+     - 0.5
+     - Cs with the summing-node wire
+   * - DAC references, stage-1 and stage-2
+     - 1.3, 0.5
+     - Cs1, or one Cd unit
+   * - stage-2 bottom plates and Cd plates to VCM, CAL plate to VCM
+     - 0.9
+     - Cs2, one Cd unit, Ccal
+   * - CAL plate to VREFP, input select to VCM
+     - 1.3, 0.9
+     - Ccal, Cs1
+   * - CMFB sensing capacitors to the outputs, to cmc, to VCM and to VBP
+     - 0.6, 0.9, 1.2 at the outputs, 0.3 and 0.6 at cmc and VBP, 0.9 at VCM
+     - the CMFB unit of each stage
+   * - comparator dither plates to VCM, VREFP and VREFN, each sign
+     - 0.9, 1.3, 0.5
+     - one dither unit
+   * - reset of the summing nodes and the outputs
+     - 0.5, 0.9
+     - Cf
 
 Settling in the startup bench is the latest time after which every bias output and both output
 common modes stay within 10 mV of their last value, with that settled tail lasting at least 2 us.
@@ -166,3 +220,63 @@ schematic runs of ``signoff sim``, one corner at a time, show this.
 In stage 1 the common mode is back within 1 mV 57 ns after the step. In stage 2 it returns with a
 time constant of about 15 ns, and the figure is set by a bump of about 1.2 mV at the first phi1
 after the step, which halves at each later phi1.
+
+Figures of the CAL, switch, bias and comparator benches
+-------------------------------------------------------
+
+Each figure below comes from the schematic (xschem netlists with estimated wire loads), from
+``signoff sim signoff/gleak.toml BENCH --corner CORNER`` with the options shown, on a machine
+shared with other simulations. None comes from the model or from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and options
+     - Corner
+     - Figures
+     - Time
+   * - cal_dither
+     - tt
+     - cal_input_fs 0.0055612 against 0.0055622 expected (Ccal 11.424 fF, Cs1 1.0270 pF),
+       error -1.0e-6 FS, ones1_density 0.5, dither_agree_pct 75, fitted leak 0.0024
+     - 599 s, 446 s of CPU
+   * - cal_dither
+     - ss_cold
+     - cal_input_fs 0.0059042 against 0.0059136 (Ccal 13.771 fF, Cs1 1.1643 pF), error
+       -9.4e-6 FS, ones1_density 0.5, dither_agree_pct 75, fitted leak 0.0020
+     - 536 s, 527 s of CPU
+   * - cal_dither
+     - ff
+     - cal_input_fs 0.0052162 against 0.0052159 (Ccal 9.375 fF, Cs1 0.8987 pF), error
+       +3.2e-7 FS, ones1_density 0.5, dither_agree_pct 75, fitted leak 0.0038
+     - 1066 s, 461 s of CPU
+   * - cal_dither, with the planted fault cal_select_ignored
+     - tt
+     - cal_input_fs 0.1517, error 0.146 FS (fails), ones1_density 0.578, dither_agree_pct 70.3
+     - 482 s
+   * - switch_ron
+     - ss_cold
+     - ron_c_ns 2.48, set by the stage-2 output reset switch. Largest of the added switches: the
+       comparator track switch at 0.9 V, 54.0 kOhm (1.90 ns).
+     - 6 s
+   * - switch_ron
+     - tt, ss, ff
+     - ron_c_ns 1.52, 2.59, 1.18. At ss the stage-1 summing-node reset switch against Cf1 sets it
+       (1.11 kOhm), and the largest added switch is the comparator track switch at 1.05 V (1.16 ns).
+     - 6 s each
+   * - bias_settle
+     - tt, ss, ss_cold, ff
+     - settle_us 0.079, 0.081, 0.128, 0.086
+     - 6 s each
+   * - comp, ``--at vic=0.875,0.9,0.925``
+     - tt, ss, ss_cold, ff
+     - decide_ns 0.746 at tt, 1.058 at ss, 1.484 to 1.517 at ss_cold, 0.562 at ff. The
+       dither of each sign moves by under 0.001 FS across the three common modes.
+     - 17 s for the three at tt
+   * - comp, ``--samples 30``
+     - tt
+     - dither_off_fs from -0.031 to +0.024 FS, sigma 0.0140 FS (11.2 mV), mean and 3 sigma
+       0.043 FS, which misses the 0.025 FS row (failure note "Comparator offset over mismatch").
+       dither_pos_fs 0.2020 to 0.2047 FS, dither_neg_fs 0.2023 to 0.2049 FS.
+     - 223 s, 519 s of CPU
+

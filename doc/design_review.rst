@@ -161,3 +161,46 @@ README.
 
 Budgets that the review recomputed and found to close are not repeated here: settling, kT/C and
 OTA noise, capacitor mismatch, switching current, output swing and the stage-2 gain.
+
+Review of the first circuit
+---------------------------
+
+The schematic circuit and its benches were reviewed once they had landed. The failing cases below
+come from that review (netlists and benches read, short block runs at ss_cold, runs of the loop
+equations over 200 seeds). The test or run column gives the figures of this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Nothing measured the CAL select or its imbalance. The only row on the CAL path, stage-1
+       decisions that follow the dither at +0.5 FS input, still passed in 29 to 68 % of seeds of
+       the loop equations with a select that let the input through. The imbalance that the model
+       needs (about 0.0056 FS) was on no list.
+     - major
+     - The cal_dither bench saves v1, fits the stage-1 loop input over the 64 CAL clocks and
+       compares it with Ccal (VREFP - VCM) / (Cs1 FS), read from the run's own MIM model. It also
+       prints the stage-1 ones density.
+     - Own rows cal_input (within 0.002 FS of the capacitor ratio) and cal_ones1_density (0.4 to
+       0.6) at tt, ss_cold and ff. The fitted input is within 1e-5 FS of the ratio at all three
+       (0.0055612 FS against 0.0055622 FS at tt, ``signoff sim signoff/gleak.toml cal_dither
+       --corner tt``), with a ones density of 0.5. The planted fault
+       cal_select_ignored, in which the input switch follows P1 alone, gives an input of 0.152 FS at
+       tt and fails cal_input by 0.146 FS. Its ones density of 0.578 and dither agreement of 70 %
+       still pass, as the review expected of the old row.
+   * - D6
+     - switch_ron left out the stage-2 Cd switches to VCM, the CMFB switches, the CAL switches and
+       the comparator's track and dither switches. bias_settle left out the comparators' load on
+       VBN, about 10 % of it.
+     - minor
+     - Both benches completed. switch_ron reads 59 switch settings, bias_settle carries both
+       comparators.
+     - switch_ron row unchanged (2.48 ns at ss_cold, still set by the stage-2 output reset switch
+       against Cf2). The added switches reach at most 1.90 ns (comparator track switch at 0.9 V,
+       54 kOhm with 35 fF). bias_settle 0.079 us at tt to 0.128 us at ss_cold.

@@ -182,3 +182,62 @@ proc measure::worst {values} {
     }
     return $worst
 }
+
+# least squares for v[n+1] = p v[n] + ga (x - y[n]) with x unknown and constant:
+# returns p, ga and x
+proc measure::fit_loop {v y} {
+    set count [llength $y]
+    if {[llength $v] != $count + 1} {
+        error "fit needs N decisions and N+1 states"
+    }
+    if {$count < 3} {
+        error "fit needs at least three clocks"
+    }
+    set normal {{0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}}
+    for {set n 0} {$n < $count} {incr n} {
+        set row [list [lindex $v $n] [expr {-[lindex $y $n]}] 1.0]
+        set target [lindex $v [expr {$n + 1}]]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset normal $i 3 [expr {[lindex $normal $i 3] + [lindex $row $i] * $target}]
+        }
+    }
+    set scale [expr {[lindex $normal 0 0] + [lindex $normal 1 1] + [lindex $normal 2 2]}]
+
+    # gaussian elimination with partial pivoting
+    for {set col 0} {$col < 3} {incr col} {
+        set pivot $col
+        for {set i [expr {$col + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $normal $i $col]) > abs([lindex $normal $pivot $col])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $normal $pivot $col]) < 1e-9 * $scale} {
+            error "loop fit is singular: the states or decisions do not move enough"
+        }
+        set swap [lindex $normal $col]
+        lset normal $col [lindex $normal $pivot]
+        lset normal $pivot $swap
+        for {set i [expr {$col + 1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $normal $i $col] / [lindex $normal $col $col]}]
+            for {set j $col} {$j < 4} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] - $factor * [lindex $normal $col $j]}]
+            }
+        }
+    }
+    set solution {0.0 0.0 0.0}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $normal $i 3]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $normal $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $normal $i $i]}]
+    }
+    lassign $solution p ga offset
+    if {$ga <= 0} {
+        error "loop fit gives a gain of $ga"
+    }
+    return [list $p $ga [expr {$offset / $ga}]]
+}

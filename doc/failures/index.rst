@@ -19,6 +19,8 @@ except the layout notes, whose results come from the sign-off checks of the draw
      - operating points of single devices at ss, -40 C, 1.7 V, then comp
    * - comp_sample_injection, comp_bench_search
      - comp
+   * - comp_offset_mismatch
+     - comp, 30 mismatch samples at tt
    * - ota_gain_spread
      - ota1_gain
    * - loop_gain_feedforward
