@@ -6,15 +6,15 @@
 # 0.35 um keep one finger a piece, because the generator puts every second gate contact on top.
 #   name     kind      W     L     fingers pieces  drain  gate   source body
 set devices {
-    MIN      nfet      2     1     1   2   IBIAS  IBIAS  VSS    VSS
-    MN1      nfet      2     1     1   2   VBP    VBN    VSS    VSS
-    MN2      nfet      2     1     1   2   VBPC   VBN    VSS    VSS
+    MIN      nfet      2     1     1   1   IBIAS  IBIAS  VSS    VSS
+    MN1      nfet      2     1     1   1   VBP    VBN    VSS    VSS
+    MN2      nfet      2     1     1   1   VBPC   VBN    VSS    VSS
     MN3      nfet      0.5   1.5   1   1   VBNC   VBNC   VSS    VSS
 
-    MP1      pfet      4     1     1   2   CS1    VBP    VDD    VDD
-    MP3      pfet      4     1     1   2   CS3    VBP    VDD    VDD
-    MP1C     pfet      16    1     2   2   VBP    VBPC   CS1    VDD
-    MP3C     pfet      16    1     2   2   VBNC   VBPC   CS3    VDD
+    MP1      pfet      4     1     1   1   CS1    VBP    VDD    VDD
+    MP3      pfet      4     1     1   1   CS3    VBP    VDD    VDD
+    MP1C     pfet      16    1     1   1   VBP    VBPC   CS1    VDD
+    MP3C     pfet      16    1     1   1   VBNC   VBPC   CS3    VDD
     MP2      pfet      1     1.5   1   1   VBPC   VBPC   VDD    VDD
 
     MSWN     nfet      1     0.15  1   1   VBN    EN     IBIAS  VSS
@@ -30,19 +30,20 @@ set devices {
 # dummies, each shorted to one net so that LVS drops it
 #   name     kind      W per finger  L   fingers  net
 set dummies {
-    DN       nfet      1     1     1   VSS
-    DP       pfet      2     1     1   VDD
-    DPC      pfet      4     1     2   VDD
+    DN       nfet      2     1     1   VSS
+    DP       pfet      4     1     1   VDD
+    DPC      pfet      16    1     1   VDD
 }
 
 # rows from the bottom, with pieces as NAME.INDEX and dummies by name
-# The diode and mirror pieces sit in common-centroid order, each row between dummies.
+# Mirror devices keep the single finger of the schematic, so that the kit model picks the same
+# width bin as in the schematic simulation. They sit side by side between dummies.
 set rows {
-    {nmos  VSS  {DN MN1.0 MIN.0 MN2.0 MN2.1 MIN.1 MN1.1 DN MN3}}
+    {nmos  VSS  {DN MN1 MIN MN2 DN MN3}}
     {nmos  VSS  {MSWN MOFFN MOFFN3 MINVN}}
     {pmos  VDD  {MSWP MOFFP1 MOFFP2 MINVP MP2}}
-    {pmos  VDD  {DP MP1.0 MP3.0 MP3.1 MP1.1 DP}}
-    {pmos  VDD  {DPC MP1C.0 MP3C.0 MP3C.1 MP1C.1 DPC}}
+    {pmos  VDD  {DP MP1 MP3 DP}}
+    {pmos  VDD  {DPC MP1C MP3C DPC}}
 }
 
 set ports {IBIAS EN VBN VBNC VBP VBPC VDD VSS}

@@ -37,3 +37,5 @@ except the layout notes, whose results come from the sign-off checks of the draw
      - cal_dither, in CI
    * - layout_mim_spacing, layout_unused_ports
      - drc and lvs of signoff/gleak_integ1.toml
+   * - bias_layout_width_bin
+     - integ2_loop and the crossing runs, on the extracted bias generator
