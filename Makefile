@@ -89,3 +89,11 @@ layout-plot: doc/gleak_integ1_layout.png
 
 doc/gleak_integ1_layout.png: layout layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/gleak_integ1.gds $@
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS := ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := ota1_gain integ1_step integ1_loop integ2_loop comp clkgen bias_settle
+
+.PHONY: crossings
+crossings: netlists layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0

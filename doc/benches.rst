@@ -82,8 +82,12 @@ Measurements
 ------------
 
 The modulator-level benches write their nodes on a grid of 20 points a clock, and Tcl scripts in
-``benches/`` read them. Integrator states are taken at 0.4 of each clock, in phi1, and each
-decision from its flip-flop one clock later.
+``benches/`` read them. Integrator states are taken at 0.4 of each clock, in phi1. Each decision
+is read from Y1 or Y2, the outputs of gleak_mod, at 0.4 of the next clock, where the flip-flops
+take it. The kit flip-flops stay on Y1 and Y2 as their load, and flop_misses counts the clocks in
+which the Q of either one differs from the bit at its input. The row flop_misses holds it at zero
+at every corner and input, because a flip-flop that misses data held for 95 ns marks a run that
+the simulator solved wrongly.
 
 The DC error of stage 1 is the input that its bitstream and its integrator's end states give,
 mean(y1) + (v1[N] - v1[0]) / (a1 N), less the measured input. Stage 2 is held against -E1 =
