@@ -77,7 +77,7 @@ Bias generator
 
 ``layout/gleak_bias.tcl`` carries the integrator script's row, channel and spine router without
 the capacitor and shield handling, and its own tables of devices, dummies and rows. The cell is
-45.1 um wide and 59.7 um tall (2,692 um²), with every spine on the left edge. Rows, from the
+33.3 um wide and 74.7 um tall (2,485 um²), with every spine on the left edge. Rows, from the
 bottom:
 
 .. list-table::
@@ -96,20 +96,20 @@ bottom:
    * - 5
      - PMOS cascodes MP1C and MP3C between dummies
 
-MIN, MN1 and MN2 are each split into two 1/1 pieces placed MN1 MIN MN2 MN2 MIN MN1, so the
-three share one centroid. MP1 and MP3 (two 2/1 pieces each) and MP1C and MP3C (two pieces of
-two 4/1 fingers each) are placed ABBA, so the diode stack and its copy in the VBNC branch share
-a centroid too. MN3 and MP2 have no partner in the cell and sit at the row ends. Each device
-carries the generator's tap ring, on VSS for NMOS and on VDD for PMOS, so the cell needs no
-outside tap and VSS is its only ground. The 8 ports are labelled on their metal2 spines in the
-top cell.
+MIN, MN1 and MN2 sit side by side between dummies of the same size, and so do MP1 and MP3, and
+MP1C and MP3C. Each keeps the single finger of the schematic (2 um, 4 um and 16 um wide), because
+the kit's models are binned by finger width: a first draw that split them into narrower pieces
+for a common centroid passed LVS but moved both output common modes by up to 68 mV (failure note
+"Drawn bias generator shifting both output common modes"). MN3 and MP2 have no partner in the
+cell and sit at the row ends. Each device carries the generator's tap ring, on VSS for NMOS and
+on VDD for PMOS, so the cell needs no outside tap and VSS is its only ground. The 8 ports are
+labelled on their metal2 spines in the top cell.
 
 The schematic no longer carries estimated wire loads, since the drawn cell has real ones. The
-extraction gives each bias output 26 to 38 fF of wiring in all (VBN 25.9, VBNC 37.6, VBP 36.7,
-VBPC 37.9 fF), against the 5 fF that the schematic used to estimate. The routing was not
-compacted to bring this down. signoff/gleak.toml still simulates the
-schematic of gleak_bias, now without any wire load, so its bias rows read lighter loads than the
-drawn cell has.
+extraction gives each bias output 20 to 32 fF of wiring in all (VBN 19.6, VBNC 32.3, VBP 28.1,
+VBPC 28.7 fF, from ``signoff extract``), against the 5 fF that the schematic used to estimate.
+The routing was not compacted to bring this down. signoff/gleak.toml simulates the extraction of
+both drawn cells in every bench that uses them.
 
 Results
 -------
