@@ -121,43 +121,6 @@ README.
        every bench that uses them.
      - drc, lvs and pex of both cells, and integ1_step at four corners, in signoff/gleak_integ1.toml.
        ota1_gain, integ1_step and integ1_loop on the extraction in signoff/gleak.toml.
-   * - D3
-     - The stage-1 output common mode sat 45 to 51 mV below VCM at ss_cold, with and without RST,
-       and no row held it.
-     - minor
-     - The top sources of both OTAs are widened a few percent so that their current at VBP
-       matches the sinks less half the tail at the middle of the corners. The stage-1 width is
-       centred on the extraction, which moves the common mode up by about 10 mV.
-     - Own rows at every corner: integ1_cm and integ2_cm (loop benches, RST high) and
-       integ1_cm_clocked (gain bench, integrating) within +-25 mV. The comparator bench decides
-       at 0.875 V and 0.925 V as well as 0.9 V.
-   * - D4
-     - The stage-1 gain cleared 42 dB at ff by 0.16 dB on the 0.4 to 0.6 V chord, on the
-       schematic, before extraction and mismatch.
-     - major
-     - The gain bench walks v1 over +-0.6 V in 0.2 V chords and takes the smallest. The NMOS
-       cascodes went from L = 0.17 um to 0.2 um (W = 8 um).
-     - ota1_gain at every corner on the extraction, and own row ota1_gain_mismatch over 30
-       fixed-seed samples at ff.
-   * - D5
-     - The CMFB loops of both integrators had no stability bench. Their settling showed only in
-       the start-up bench, while the specification asks that each feedback amplifier's stability
-       be shown.
-     - minor
-     - A common-mode step bench for each integrator, bounded by what the CMFB's charge-sharing
-       ratio predicts (CR = CC in both, so an ideal SC CMFB halves the error each clock).
-     - cm_step1 and cm_step2 benches, own rows at every corner: clocks to 1 mV after a 50 mV
-       output step at most 8, overshoot at most 10 %.
-   * - D7
-     - The leaf schematics had no wires. gleak_integ1 held 470 labels and its devices sat on a
-       grid, so a reader could not see the topology.
-     - minor
-     - gleak_integ1 is drawn as a schematic: OTA and CMFB wired in their topology, capacitor
-       arrays and switches grouped by function, labels only for ports, phases, decisions, bias
-       and probed nodes. Its estimated wire loads are gone, since the extraction of the drawn
-       cell carries the real ones.
-     - netgen finds the new netlist equal to the old one without its wire loads (same devices,
-       sizes, connections and port order). Read at the next review.
 
 Budgets that the review recomputed and found to close are not repeated here: settling, kT/C and
 OTA noise, capacitor mismatch, switching current, output swing and the stage-2 gain.
@@ -194,6 +157,44 @@ equations over 200 seeds). The test or run column gives the figures of this desi
        cal_select_ignored, in which the input switch follows P1 alone, gives an input of 0.152 FS at
        tt and fails cal_input by 0.146 FS. Its ones density of 0.578 and dither agreement of 70 %
        still pass, as the review expected of the old row.
+   * - D2
+     - With trtol = 15 the kit flip-flops on Y1 and Y2 kept their old state through a rising CLK
+       edge after 95 ns of steady data in 3 of 12 modulator runs, and no row held flop_misses,
+       so a wrongly solved run still signed off. The testbench reference said the decisions were
+       read from the flip-flops.
+     - major
+     - The modulator bench runs at the default truncation tolerance. The same three runs then
+       solve every flip-flop edge, at about 1.6 times the timepoints.
+     - Own row flop_misses = 0 at every corner and input. The three runs at both tolerances,
+       figure by figure, in the testbench reference, which now says that the decisions are read
+       from Y1 and Y2.
+   * - D3
+     - The stage-1 output common mode sat 45 to 51 mV below VCM at ss_cold, with and without RST,
+       and no row held it.
+     - minor
+     - The top sources of both OTAs are widened a few percent so that their current at VBP
+       matches the sinks less half the tail at the middle of the corners. The stage-1 width is
+       centred on the extraction, which moves the common mode up by about 10 mV.
+     - Own rows at every corner: integ1_cm and integ2_cm (loop benches, RST high) and
+       integ1_cm_clocked (gain bench, integrating) within +-25 mV. The comparator bench decides
+       at 0.875 V and 0.925 V as well as 0.9 V.
+   * - D4
+     - The stage-1 gain cleared 42 dB at ff by 0.16 dB on the 0.4 to 0.6 V chord, on the
+       schematic, before extraction and mismatch.
+     - major
+     - The gain bench walks v1 over +-0.6 V in 0.2 V chords and takes the smallest. The NMOS
+       cascodes went from L = 0.17 um to 0.2 um (W = 8 um).
+     - ota1_gain at every corner on the extraction, and own row ota1_gain_mismatch over 30
+       fixed-seed samples at ff.
+   * - D5
+     - The CMFB loops of both integrators had no stability bench. Their settling showed only in
+       the start-up bench, while the specification asks that each feedback amplifier's stability
+       be shown.
+     - minor
+     - A common-mode step bench for each integrator, bounded by what the CMFB's charge-sharing
+       ratio predicts (CR = CC in both, so an ideal SC CMFB halves the error each clock).
+     - cm_step1 and cm_step2 benches, own rows at every corner: clocks to 1 mV after a 50 mV
+       output step at most 8, overshoot at most 10 %.
    * - D6
      - switch_ron left out the stage-2 Cd switches to VCM, the CMFB switches, the CAL switches and
        the comparator's track and dither switches. bias_settle left out the comparators' load on
@@ -204,3 +205,13 @@ equations over 200 seeds). The test or run column gives the figures of this desi
      - switch_ron row unchanged (2.48 ns at ss_cold, still set by the stage-2 output reset switch
        against Cf2). The added switches reach at most 1.90 ns (comparator track switch at 0.9 V,
        54 kOhm with 35 fF). bias_settle 0.079 us at tt to 0.128 us at ss_cold.
+   * - D7
+     - The leaf schematics had no wires. gleak_integ1 held 470 labels and its devices sat on a
+       grid, so a reader could not see the topology.
+     - minor
+     - gleak_integ1 is drawn as a schematic: OTA and CMFB wired in their topology, capacitor
+       arrays and switches grouped by function, labels only for ports, phases, decisions, bias
+       and probed nodes. Its estimated wire loads are gone, since the extraction of the drawn
+       cell carries the real ones.
+     - netgen finds the new netlist equal to the old one without its wire loads (same devices,
+       sizes, connections and port order). Read at the next review.
