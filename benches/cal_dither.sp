@@ -57,6 +57,16 @@ xmod vdd 0 vinp vinm vcm vcmi vrefp vrefn ibias clk en rst cal dith y1 y2 gleak_
 xff1 clk y1 0 0 vdig vdig q1 sky130_fd_sc_hd__dfxtp_1
 xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
+* reference units of the CAL and Cs1 sizes, read for their model capacitance only,
+* because an extracted gleak_integ1 renumbers its own capacitors
+xrefcal refcal 0 sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1 m=1
+xrefcs0 refcs 0 sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xrefcs1 refcs 0 sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xrefcs2 refcs 0 sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+xrefcs3 refcs 0 sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
+vrefcal refcal 0 0
+vrefcs refcs 0 0
+
 * trtol=15 with KLU halves the run. At +0.5 FS and tt its stage-2 DC error was 0.054 %FS
 * against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
 * 1.7 mV a clock in v2
@@ -70,8 +80,8 @@ rusage all
 linearize v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm)
 
 * the capacitors of this run's mim model, written beside the samples
-let ccal = v(vdd) * 0 + @c.xmod.xint1.xccalp.c1[capacitance]
-let cs1 = v(vdd) * 0 + @c.xmod.xint1.xcsp0.c1[capacitance] + @c.xmod.xint1.xcsp1.c1[capacitance] + @c.xmod.xint1.xcsp2.c1[capacitance] + @c.xmod.xint1.xcsp3.c1[capacitance]
+let ccal = v(vdd) * 0 + @c.xrefcal.c1[capacitance]
+let cs1 = v(vdd) * 0 + @c.xrefcs0.c1[capacitance] + @c.xrefcs1.c1[capacitance] + @c.xrefcs2.c1[capacitance] + @c.xrefcs3.c1[capacitance]
 wrdata cal_dither.dat v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm) ccal cs1
 quit
 .endc
