@@ -155,6 +155,23 @@ common modes stay within 10 mV of their last value, with that settled tail lasti
 (an ideal loop, a leaky one, a 1 % input error, an inverted bitstream, each stage the worse in
 turn) and garbled, short, mis-gridded and missing records, which must fail.
 
+Truncation tolerance of the modulator bench
+-------------------------------------------
+
+Until the first circuit was reviewed, the modulator-level decks ran with trtol=15, which halved
+their run time. In 3 of the 12 modulator runs of that CI run (ss_cold at 0 and +0.5 FS, ff at
+0 FS) both kit flip-flops kept their old Q through a rising CLK edge after 95 ns of steady data,
+and the bench printed flop_misses without a row to hold it. The three decks of those runs, with
+the schematic netlists of that time, were run again at the default truncation tolerance and at
+trtol=15, one ngspice run each:
+
+TRTOL_TABLE
+
+At the default tolerance every flip-flop edge is solved, so the modulator bench now runs there,
+and the row flop_misses holds every corner and input at zero. The solver step that went wrong at
+trtol=15 was not isolated. cal_dither and startup still run at trtol=15, since neither reads the
+flip-flops, and cal_dither prints its flop_misses without a row.
+
 Common-mode step benches
 ------------------------
 
