@@ -20,63 +20,66 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - dc_gain_db
      - gleak_bias with gleak_integ1 in a clocked transient. The gain is the ratio of the settled
        output difference to the settled summing-node difference at two output levels.
-     - 30 s
+     - 78 to 133 s a run, 30 samples at ff in 64 minutes of CPU
    * - integ1_step
      - settle_ns
      - a 0.5 V differential output step in one phi2, timed from the decision edge to 0.1 %
-     - 26 s
+     - 66 to 74 s
    * - integ1_loop, integ2_loop
      - pm_deg
      - return ratio of the input pair in the phi2 configuration, from two AC runs. A transient
        settles the CMFB first, and its node and the summing nodes are then held through 1 GOhm.
-     - 18 s, 16 s
+     - 45 to 53 s, 18 to 21 s
    * - ratio1
      - a1
      - one clock of charge transfer; signoff runs 30 fixed-seed mismatch samples at tt
-     - 21 s a sample
+     - 49 to 67 s a sample
    * - switch_ron
      - ron_c_ns
      - operating points of every switch of both integrators and of the comparator at its signal
        level, times its capacitor
-     - 6 s
+     - 23 s
    * - bias_settle
      - settle_us
      - gleak_bias loaded by both integrators and both comparators, from EN rising
-     - 6 s
+     - 11 to 19 s
    * - comp
      - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
      - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
        run at 1 mV either side of the threshold, with the inputs at the common mode vic
-     - 12 s, 3 min 43 s for 30 mismatch samples
+     - 8 to 18 s a run
    * - clkgen
      - gap, early phase, strobe, skew and current figures
      - 8 clocks, then power-down with CLK held low
-     - 12 s
+     - 12 to 17 s
    * - modulator
      - idd_ua, dc_error_fs_pct, leak_mu, gain_ga1
      - 24 clocks of wake-up with RST high, then 256 measured clocks at one DC input
-     - 635 s at tt
+     - 2141 to 2768 s
    * - startup
      - settle_us
      - EN rises one clock after the clock starts, with RST high for 40 clocks
-     - 103 s at tt
+     - 213 to 274 s
    * - powerdown
      - idd_ua
      - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
-     - 10 s
+     - 8 s
    * - cal_dither
      - dither_agree_pct, cal_input_error_fs, ones1_density
      - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
        input, 64 clocks
-     - 259 s at tt, 7 to 9 minutes of CPU a corner on a loaded machine
+     - 509 to 579 s
    * - cm_step1, cm_step2
      - cm_settle_clocks, cm_overshoot_pct
      - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
        outputs in phi2; their difference is the step response
-     - 76 to 95 s
+     - 166 to 248 s, 56 to 97 s
 
-The times are wall times of ``signoff sim`` on this machine, the four corners run in parallel for
-the block benches and the analysis time of one run for the modulator-level benches.
+The times are the wall time of one run in ``signoff run -j 8 signoff/gleak.toml`` of commit
+49c34fb, with the extracted gleak_integ1 and gleak_bias, eight runs sharing the eight cores. That
+run took 85 minutes for the benches and 9 minutes for the planted faults. The twelve modulator
+runs take 485 of the 662 minutes that all runs took together, so two waves of them set
+the time of CI.
 
 Measurements
 ------------
@@ -163,9 +166,58 @@ their run time. In 3 of the 12 modulator runs of that CI run (ss_cold at 0 and +
 0 FS) both kit flip-flops kept their old Q through a rising CLK edge after 95 ns of steady data,
 and the bench printed flop_misses without a row to hold it. The three decks of those runs, with
 the schematic netlists of that time, were run again at the default truncation tolerance and at
-trtol=15, one ngspice run each:
+trtol=15, one ngspice run each (schematic, figures from benches/modulator.tcl):
 
-TRTOL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - trtol
+     - flop_misses
+     - Stage-1 DC error
+     - Stage-2 DC error
+     - Timepoints
+   * - ss_cold, 0 FS
+     - 15
+     - 0
+     - 0.076 %FS
+     - 0.186 %FS
+     - 125,079
+   * - ss_cold, 0 FS
+     - default
+     - 0
+     - 0.076 %FS
+     - 0.169 %FS
+     - 193,981
+   * - ss_cold, +0.5 FS
+     - 15
+     - 2
+     - 0.118 %FS
+     - 0.025 %FS
+     - 125,042
+   * - ss_cold, +0.5 FS
+     - default
+     - 0
+     - 0.117 %FS
+     - 0.011 %FS
+     - 194,360
+   * - ff, 0 FS
+     - 15
+     - 0
+     - 0.119 %FS
+     - 0.264 %FS
+     - 108,313
+   * - ff, 0 FS
+     - default
+     - 0
+     - 0.119 %FS
+     - 0.247 %FS
+     - 169,513
+
+In this rerun only the ss_cold run at +0.5 FS missed at trtol=15, two bits, while all three had
+missed in CI. The DC errors read from Y1 and Y2 hardly move with the tolerance, which is why a
+wrongly solved run could sign off before the row existed. The default tolerance takes about 1.6
+times the timepoints.
 
 At the default tolerance every flip-flop edge is solved, so the modulator bench now runs there,
 and the row flop_misses holds every corner and input at zero. The solver step that went wrong at

@@ -51,60 +51,88 @@ coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), in the
-`signoff run` of CI on a clean clone on 2026-12-20, at the tt, ss, ss_cold and ff corners unless
-a row names fewer. The model and the calibration are not built yet. The drawn stage-1 integrator
-and bias generator are judged in a configuration of their own, whose results are in the document
-Layout of the stage-1 integrator and its bias generator, so no figure here comes from the model
-or from an extracted layout. Since that run, the estimated wire loads of gleak_bias have left its
-schematic, because its drawn cell carries real ones, so the whole-modulator configuration now
-simulates that schematic with no wire load. The rows above were not rerun after that change.
+gleak_integ1 and gleak_bias are drawn (layout/*.tcl) and simulated from their extraction
+(capacitance only) in every bench that uses them. The comparators, the clock generator and
+gleak_integ2 are simulated from their schematics with estimated wire loads. The model, the
+calibration engine and the logic are not built yet, so no figure below comes from the model.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| Stage-1 OTA DC gain | >= 42 dB | 42.7 dB at ff to 48.1 dB at ss_cold | four |
-| Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 35.0 ns to 45.4 ns at ss | four |
-| Stage-1 phase margin | >= 60 deg | 98.7 deg at ff to 107.0 deg | four |
-| Stage-2 phase margin | >= 60 deg | 94.1 deg at ff to 104.0 deg | four |
-| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.64 us to 1.83 us at tt | four |
-| Active supply current | <= 800 uA | 383.3 uA | tt, three inputs |
-| Power-down current, clock stopped | <= 10 uA | 0.012 uA | ff |
-| DC error of each stage, typical | <= 1 %FS | 0.14 to 0.19 %FS at 0 FS | tt, -0.5, 0 and +0.5 FS |
-| DC error of each stage | <= 2 %FS | 0.12 to 0.25 %FS at ff, 0 FS | four, three inputs |
-| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.034 % | tt, 30 samples |
-| Model against transistors, ones density | <= 2 %FS | not built | |
-| SNDR at -6 dBFS after calibration | >= 60 dB | not built | |
-| Calibration length | <= 8192 clocks | not built | |
+Unless a row says otherwise, the figures come from `signoff run -j 8 signoff/gleak.toml` of commit
+49c34fb on 2026-12-21 (four corners, three DC inputs for the modulator rows). Rows marked CI come
+from the CI run of commit 19f0983 on a clean clone, after the switch and CAL benches were
+mended. Margin is the distance of the worst figure from its limit.
 
-Rows of the project's own, from the design review:
+| Row | Limit | Worst figure | Margin | Runs |
+|---|---|---|---|---|
+| Stage-1 OTA DC gain, smallest 0.2 V chord over +-0.6 V (extracted) | >= 42 dB | 43.32 dB at ss | 1.32 dB | four corners |
+| Stage-1 settling to 0.1 % of 0.5 V (extracted) | <= 85 ns | 55.2 ns at ss | 29.8 ns | four corners |
+| Stage-1 phase margin (extracted) | >= 60 deg | 88.3 deg at ff | 28.3 deg | four corners |
+| Stage-2 phase margin | >= 60 deg | 94.1 deg at ff | 34.1 deg | four corners |
+| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.84 us at tt | 2.16 us | four corners |
+| Active supply current | <= 800 uA | 388.3 uA | 411.7 uA | tt, three inputs |
+| Power-down current, clock stopped | <= 10 uA | 0.012 uA | 9.99 uA | ff |
+| DC error of each stage, typical | <= 1 %FS | 0.19 %FS at 0 FS | 0.81 %FS | tt, three inputs |
+| DC error of each stage | <= 2 %FS | 0.27 %FS at ff, 0 FS | 1.73 %FS | four corners, three inputs |
+| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.032 % | 0.30 % | tt, 30 samples |
+| Model against transistors, ones density | <= 2 %FS | not built | | |
+| SNDR at -6 dBFS after calibration | >= 60 dB | not built | | |
+| Calibration length | <= 8192 clocks | not built | | |
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| Worst switch Ron*C at its signal level | <= 3 ns | 2.54 ns | ss_cold |
-| Comparator decision time for 1 mV | <= 5 ns | 0.56 ns at ff to 1.50 ns at ss_cold | four |
-| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.185 FS at ff to 0.221 FS at ss_cold, each sign | four |
-| Comparator threshold with the dither off | +-0.01 FS | 0.0001 FS | four |
-| Non-overlap gap | 2 to 4 ns | 2.34 ns at ff to 3.57 ns at ss | four |
-| Early phase ahead of its phase | 1 to 2 ns | 1.18 ns at ff to 1.76 ns at ss | four |
-| Strobe after the fall of phi1e | 1.5 to 3 ns | 1.77 ns at ff to 2.63 ns at ss | four |
-| Bias outputs to 10 mV from EN | <= 1 us | 0.075 us to 0.087 us at ss | four |
-| Stage-1 decisions that follow the dither with CAL high | >= 65 % | 75 % | tt |
+Rows of the project's own:
 
-The modulator at tt draws 383.3 uA, of which the clock generator takes 30 uA and each comparator
-20 uA. Its fitted stage-1 leak at tt is 0.0025 (A1 of about 46 dB in the loop), with g a1 = 0.496.
-The stage-1 OTA gain spreads over 5.4 dB across the corners, wider than the 43 to 45 dB aimed at,
-which leaves the stretch row on the calibration lift at risk.
+| Row | Limit | Worst figure | Margin | Runs |
+|---|---|---|---|---|
+| Flip-flop misses in the modulator runs | 0 | 0 | 0 | four corners, three inputs |
+| Worst switch Ron*C at its signal level (CI) | <= 3 ns | SWITCH_CI | | ss_cold |
+| CAL input against its capacitor ratio (CI) | +-0.002 FS | CALIN_CI | | tt, ss_cold, ff |
+| Stage-1 ones density during CAL (CI) | 0.5 +- 0.1 | CALONES_CI | | tt, ss_cold, ff |
+| Stage-1 decisions that follow the dither with CAL high (CI) | >= 65 % | CALAGREE_CI | | tt |
+| Stage-1 output common mode, RST high (extracted) | +-25 mV | -15.4 mV at ss | 9.6 mV | four corners |
+| Stage-1 output common mode, integrating (extracted) | +-25 mV | +18.8 mV at ff | 6.2 mV | four corners |
+| Stage-2 output common mode, RST high | +-25 mV | +11.2 mV at tt | 13.8 mV | four corners |
+| Stage-1 common-mode step, clocks to 1 mV (extracted) | <= 8 | 0.35 at ss | 7.6 | four corners |
+| Stage-1 common-mode step, overshoot (extracted) | <= 10 % | 0.03 % | 9.97 % | four corners |
+| Stage-2 common-mode step, clocks to 1 mV | <= 8 | 0.87 at ss | 7.1 | four corners |
+| Stage-2 common-mode step, overshoot | <= 10 % | 0.006 % | 9.99 % | four corners |
+| Stage-1 gain over mismatch, every sample (extracted) | >= 42 dB | 43.46 dB | 1.46 dB | ff, 30 samples |
+| Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 14.0 mV (sigma 4.54 mV) | missed | ff, 30 samples |
+| Comparator decision time for 1 mV, inputs at 0.875, 0.9 and 0.925 V | <= 5 ns | 1.52 ns at ss_cold | 3.48 ns | four corners |
+| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.221 FS at ss_cold | 0.019 FS | four corners |
+| Comparator threshold with the dither off | +-0.01 FS | 0.0001 FS | 0.0099 FS | four corners |
+| Comparator-1 threshold over mismatch, mean and 3 sigma | +-0.025 FS | 0.043 FS (sigma 0.014 FS) | missed | tt, 30 samples |
+| Comparator-1 dither over mismatch, each sign | 0.16 to 0.24 FS | 0.2047 FS | 0.035 FS | tt, 30 samples |
+| Non-overlap gaps | 2 to 4 ns | 3.72 ns at ss | 0.28 ns | four corners |
+| Non-overlap gaps, ff at -40 C | >= 2 ns | 2.05 ns | 0.05 ns | ff, -40 C |
+| Early phases ahead of their phase | 1 to 2 ns | 1.98 ns at ss | 0.02 ns | four corners |
+| Early phases, ff at -40 C | >= 1 ns | 1.03 ns | 0.03 ns | ff, -40 C |
+| Strobe after the fall of phi1e | 1.5 to 3 ns | 2.84 ns at ss | 0.16 ns | four corners |
+| Strobe, ff at -40 C | >= 1.5 ns | 1.63 ns | 0.13 ns | ff, -40 C |
+| Phase and complement skew | <= 0.5 ns | 0.10 ns at ss | 0.40 ns | four corners |
+| Clock generator current, power-down and running | <= 4 uA, <= 60 uA | 0.010 uA, 29.7 uA | | ff, tt |
+| Bias outputs to 10 mV from EN (extracted) | <= 1 us | 0.19 us at ss_cold | 0.81 us | four corners |
 
-CI took 1503 s on 8 cores, most of it in the twelve modulator runs (about 11 minutes of analysis
-each, 117,000 timepoints at tt).
+The two missed rows and the three cases at the crossings of the ranges (doc/crossings.rst) are in
+signoff/pending with their reasons. The modulator at tt draws 388 uA. Its fitted stage-1 leak is
+0.0019 to 0.0021 at tt and ss, an A1 of about 48 dB in the loop, so the calibration-lift stretch
+row is at risk.
+
+CI takes about CI_MINUTES minutes on 8 cores, above the 60 minutes aimed at. The twelve modulator
+runs set it: at the default truncation tolerance, with the extracted core, each takes 37 to
+46 minutes of analysis (164,000 to 194,000 timepoints), so they fill two waves of the eight cores.
+doc/benches.rst gives the time of every bench.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines
-(`signoff help`). `signoff run signoff/gleak.toml` runs every bench at the tt, ss, ss_cold and
-ff corners and holds each figure to the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which also lists every part of the specification that is not built yet.
+(`signoff help`). Two configurations are signed off:
+
+| Configuration | Kind | What it holds |
+|---|---|---|
+| signoff/gleak.toml | models | every bench of the whole modulator at the tt, ss, ss_cold and ff corners, with the drawn cells extracted, and the planted circuit faults |
+| signoff/gleak_integ1.toml | analog | DRC, LVS and extraction of gleak_integ1 and gleak_bias, the stage-1 settling row on their extraction at four corners, and the planted layout fault |
+
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, which also lists every part of
+the specification that is not built yet.
 
 ## Commands
 
@@ -117,6 +145,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make layout` | draws the stage-1 integrator and the bias generator into build/layout with Magic |
 | `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
+| `make crossings` | the block benches at the crossings of the ranges (doc/crossings.rst), outside CI |
+| `make pictures` | redraws doc/gleak_integ1_schematic.png (needs rsvg-convert and ImageMagick) |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
 | `.ci/run` | what CI runs on a clean clone |
 
