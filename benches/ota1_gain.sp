@@ -105,7 +105,6 @@ let vs = v(xdut.sp) - v(xdut.sm)
 let vo = (v(outp) + v(outm)) / 2
 
 * end of phi1 in clocks 21 to 27: v1 = 0.6, 0.4, 0.2, 0, -0.2, -0.4, -0.6 V
-let level = 0
 let worst = 1e9
 let best = 0
 let n = 0
