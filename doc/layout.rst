@@ -6,9 +6,10 @@ device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them
 boxes. The bias generator gleak_bias, whose outputs the integrator's step bench uses, is drawn
 the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
 ``build/layout/gleak_integ1.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
-both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together. Device sizes, the capacitor array and the row
-contents are tables at the top of the script, so a changed cascode width or an added CMFB device
-is one line.
+both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together.
+Device sizes, the capacitor array and the row contents are tables at the top of each script, so
+a changed cascode width or an added CMFB device is one line. The procs that paint, read the
+generated cells and assign tracks are shared in ``layout/draw.tcl``.
 
 .. image:: gleak_integ1_layout.png
    :alt: gleak_integ1 layout, capacitor array on top, transistor rows below, spines at both sides
