@@ -151,9 +151,9 @@ equations over 200 seeds). The test or run column gives the figures of this desi
        compares it with Ccal (VREFP - VCM) / (Cs1 FS), read from the run's own MIM model. It also
        prints the stage-1 ones density.
      - Own rows cal_input (within 0.002 FS of the capacitor ratio) and cal_ones1_density (0.4 to
-       0.6) at tt, ss_cold and ff. The fitted input is within 1e-5 FS of the ratio at all three
-       (0.0055612 FS against 0.0055622 FS at tt, ``signoff sim signoff/gleak.toml cal_dither
-       --corner tt``), with a ones density of 0.5. The planted fault
+       0.6) at tt, ss_cold and ff. On the extracted core the fitted input is within 5.2e-5 FS of
+       the ratio at all three (0.0055114 FS against 0.0055622 FS at tt, CI run of commit
+       19f0983), with a ones density of 0.5. The planted fault
        cal_select_ignored, in which the input switch follows P1 alone, gives an input of 0.152 FS at
        tt and fails cal_input by 0.146 FS. Its ones density of 0.578 and dither agreement of 70 %
        still pass, as the review expected of the old row.

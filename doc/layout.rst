@@ -20,7 +20,7 @@ KLayout).
 Floorplan
 ---------
 
-The cell is 162.7 um wide and 388.2 um tall (63,173 um²). Every row of devices lies between two
+The cell is 162.7 um wide and 388.4 um tall (63,194 um²). Every row of devices lies between two
 routing channels of horizontal metal3 tracks, one track a net. Pins reach their tracks by
 vertical metal2 stubs (metal4 from capacitor plates). Source and drain stubs go up, gate and tap
 stubs go down. A net that appears in more than one channel, and every port, has a vertical
@@ -115,9 +115,8 @@ both drawn cells in every bench that uses them.
 Results
 -------
 
-All figures come from ``make core``, which netlisted, drew both cells and ran ``signoff run -j 2
-signoff/gleak_integ1.toml`` on this machine in 2 min 44 s, with the verdict SIGNOFF PASS. The
-bench ran on the extracted layouts of both gleak_integ1 and gleak_bias.
+From the CI run of commit 19f0983 on a clean clone (``signoff run signoff/gleak_integ1.toml``,
+SIGNOFF PASS), on the extracted layouts of both cells:
 
 .. list-table::
    :header-rows: 1
@@ -125,39 +124,31 @@ bench ran on the extracted layouts of both gleak_integ1 and gleak_bias.
    * - Check
      - gleak_integ1
      - gleak_bias
-     - Time
    * - drc (KLayout deck and Magic full rules)
      - no violation
      - no violation
-     - 20 s
    * - lvs (netgen)
-     - 119 devices and 27 ports match
-     - 17 devices and 8 ports match
-     - 6 s
+     - match
+     - match
    * - pex (Magic, capacitance only)
-     - 2777 fF of wiring
-     - 223 fF of wiring
-     - 6 s
+     - 2774 fF of wiring
+     - 196 fF of wiring
    * - area
-     - 63,235 um²
-     - 2,692 um²
+     - 63,194 um²
+     - 2,480 um²
+   * - integ1_step, settling to 0.1 % (limit 85 ns)
+     - 44.3 ns (tt), 55.2 ns (ss), 43.9 ns (ss_cold), 45.4 ns (ff)
      -
-   * - integ1_step
-     - settle_ns 47.7 (tt), 59.0 (ss), 47.3 (ss_cold), 49.1 (ff), limit 85
-     -
-     - 147 s
    * - fault layout_dummy_on_summing
      - caught by lvs
      -
-     - 10 s
 
-For comparison, the same bench was run on the extracted gleak_integ1 with the schematic of
-gleak_bias, which has no wire load, through a copy of the configuration that gives gleak_bias no
-layout (``--only spec``). It settled in 44.2 (tt), 55.0 (ss), 43.8 (ss_cold) and 45.3 ns (ff), so
-the extracted bias cell adds 3.5 to 4.0 ns at every corner.
+The checks took 16 s (drc), 4 s (lvs), 4 s (pex), 72 s (the step bench at four corners) and 9 s
+(the fault).
 
 From ``signoff extract signoff/gleak_integ1.toml gleak_integ1``, the summing nodes carry about
 200 fF of wiring each, of which 95 fF is the fringe between each Cf1 group's plates and so adds
 to Cf1 equally on both sides, and about 93 fF goes to VSS through the shields. OUTP carries
 329 fF and OUTM 299 fF, the difference coming mostly from the CAL unit and CMFB capacitor
-tracks near OUTP. Mismatch was not simulated.
+tracks near OUTP. The extracted core over mismatch (gain and offset, 30 samples at ff) is in
+the README.

@@ -82,10 +82,10 @@ Rows of the project's own:
 | Row | Limit | Worst figure | Margin | Runs |
 |---|---|---|---|---|
 | Flip-flop misses in the modulator runs | 0 | 0 | 0 | four corners, three inputs |
-| Worst switch Ron*C at its signal level (CI) | <= 3 ns | SWITCH_CI | | ss_cold |
-| CAL input against its capacitor ratio (CI) | +-0.002 FS | CALIN_CI | | tt, ss_cold, ff |
-| Stage-1 ones density during CAL (CI) | 0.5 +- 0.1 | CALONES_CI | | tt, ss_cold, ff |
-| Stage-1 decisions that follow the dither with CAL high (CI) | >= 65 % | CALAGREE_CI | | tt |
+| Worst switch Ron*C at its signal level (CI) | <= 3 ns | 2.54 ns | 0.46 ns | ss_cold |
+| CAL input against its capacitor ratio (CI) | +-0.002 FS | -0.00005 FS at ss_cold | 0.00195 FS | tt, ss_cold, ff |
+| Stage-1 ones density during CAL (CI) | 0.5 +- 0.1 | 0.5 | 0.1 | tt, ss_cold, ff |
+| Stage-1 decisions that follow the dither with CAL high (CI) | >= 65 % | 81.25 % | 16.25 % | tt |
 | Stage-1 output common mode, RST high (extracted) | +-25 mV | -15.4 mV at ss | 9.6 mV | four corners |
 | Stage-1 output common mode, integrating (extracted) | +-25 mV | +18.8 mV at ff | 6.2 mV | four corners |
 | Stage-2 output common mode, RST high | +-25 mV | +11.2 mV at tt | 13.8 mV | four corners |
@@ -115,7 +115,7 @@ signoff/pending with their reasons. The modulator at tt draws 388 uA. Its fitted
 0.0019 to 0.0021 at tt and ss, an A1 of about 48 dB in the loop, so the calibration-lift stretch
 row is at risk.
 
-CI takes about CI_MINUTES minutes on 8 cores, above the 60 minutes aimed at. The twelve modulator
+CI took 90 minutes on 8 cores (5423 s, commit 19f0983), above the 60 minutes aimed at. The twelve modulator
 runs set it: at the default truncation tolerance, with the extracted core, each takes 37 to
 46 minutes of analysis (164,000 to 194,000 timepoints), so they fill two waves of the eight cores.
 doc/benches.rst gives the time of every bench.
