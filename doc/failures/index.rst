@@ -39,3 +39,5 @@ except the layout notes, whose results come from the sign-off checks of the draw
      - drc and lvs of signoff/gleak_integ1.toml
    * - bias_layout_width_bin
      - integ2_loop and the crossing runs, on the extracted bias generator
+   * - extracted_bench_probes
+     - switch_ron and cal_dither, on the extracted core
