@@ -127,6 +127,53 @@ proc mos_geometry {shapes} {
     return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $gates] $corner_x $corner_y]
 }
 
+# a kit transistor from ::mos, with its cell, extent, pins and gate straps
+proc build_mos {item} {
+    if {![info exists ::mos($item)]} {
+        error "no device named $item"
+    }
+    lassign $::mos($item) kind finger_width length fingers drain gate source body
+    lassign [make_cell [dict get $::kit_names $kind] w $finger_width l $length nf $fingers \
+        guard 1 topc 0 botc 1 full_metal 1] cell shapes
+    lassign [mos_geometry $shapes] stripes gates corner_x corner_y
+    set pins {}
+    set index 0
+    foreach stripe $stripes {
+        lassign $stripe x y1 y2
+        set net [expr {$index % 2 == 0 ? $source : $drain}]
+        lappend pins [list $net $x [expr {max(($y1 + $y2) / 2.0, $y2 - 0.3)}] up via1]
+        incr index
+    }
+    set straps {}
+    if {[llength $gates] > 0} {
+        lassign [lindex $gates 0] x y1 y2
+        lappend pins [list $gate $x [expr {($y1 + $y2) / 2.0}] down gate]
+        set last [lindex $gates end 0]
+        if {[llength $gates] > 1} {
+            lappend straps [list $x [expr {$y1 - 0.03}] $last [expr {$y2 + 0.03}]]
+        }
+    }
+    lappend pins [list $body $corner_x $corner_y down tap]
+    return [list $cell [extent $shapes] $pins $straps]
+}
+
+# nets that the pins of one row bring to the channels below and above it
+proc row_nets {built} {
+    set below {}
+    set above {}
+    foreach entry $built {
+        foreach pin [lindex $entry 3] {
+            lassign $pin net x y direction
+            if {$direction eq "down"} {
+                if {$net ni $below} {lappend below $net}
+            } else {
+                if {$net ni $above} {lappend above $net}
+            }
+        }
+    }
+    return [list $below $above]
+}
+
 proc track_key {channel net} {
     return "$channel $net"
 }
@@ -139,4 +186,114 @@ proc add_to_track {channel net x} {
     } else {
         dict set ::spans $key [list $x $x]
     }
+}
+
+# Device rows stacked bottom up between routing channels and centred on one line. spacing
+# gives {gap margin} for each row type, with * for the rest. Fills ::tracks and ::spans, and
+# returns the pin stubs, the n-well boxes and the top of the last channel.
+proc place_rows {row_items widths channels centre spacing} {
+    global track_pitch row_gap
+    set y 0.0
+    set channel_index 0
+    set stubs {}
+    set well_boxes {}
+    foreach row $row_items width $widths pair $channels {
+        lassign $row type well built
+        lassign $pair below above
+        set key [expr {[dict exists $spacing $type] ? $type : "*"}]
+        lassign [dict get $spacing $key] gap margin
+
+        # channel below
+        set index 0
+        foreach net $below {
+            if {$net ne ""} {
+                dict set ::tracks [track_key $channel_index $net] \
+                    [expr {$y + $margin + $index * $track_pitch}]
+            }
+            incr index
+        }
+        set below_channel $channel_index
+        incr channel_index
+        set y [expr {$y + 2 * $margin + max(0, [llength $below] - 1) * $track_pitch}]
+
+        # the row
+        set height 0
+        foreach entry $built {
+            lassign [lindex $entry 2] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set middle [expr {$y + $height / 2.0}]
+        set x [expr {$centre - $width / 2.0}]
+        set row_left $x
+        foreach entry $built {
+            lassign $entry item cell bounds pins straps
+            lassign $bounds x1 y1 x2 y2
+            set origin_x [on_grid [expr {$x - $x1}]]
+            set origin_y [on_grid [expr {$middle - ($y1 + $y2) / 2.0}]]
+            box 0 0 0 0
+            getcell $cell child 0 0 parent [to_um $origin_x] [to_um $origin_y]
+            foreach strap $straps {
+                lassign $strap a b c d
+                paint_box metal1 [expr {$origin_x + $a}] [expr {$origin_y + $b}] \
+                    [expr {$origin_x + $c}] [expr {$origin_y + $d}]
+            }
+            foreach pin $pins {
+                lassign $pin net pin_x pin_y direction kind
+                set px [expr {$origin_x + $pin_x}]
+                set py [expr {$origin_y + $pin_y}]
+                set channel [expr {$direction eq "down" ? $below_channel : $below_channel + 1}]
+                lappend stubs [list $channel $net $px $py $kind]
+                add_to_track $channel $net $px
+            }
+            set x [expr {$x + $x2 - $x1 + $gap}]
+        }
+        if {$type eq "pmos"} {
+            lappend well_boxes [list [expr {$row_left - 0.3}] [expr {$y - 0.3}] \
+                [expr {$x - $gap + 0.3}] [expr {$y + $height + 0.3}]]
+        }
+        set y [expr {$y + $height}]
+
+        # channel above
+        set index 0
+        foreach net $above {
+            if {$net ne ""} {
+                dict set ::tracks [track_key $channel_index $net] \
+                    [expr {$y + $margin + $index * $track_pitch}]
+            }
+            incr index
+        }
+        incr channel_index
+        set y [expr {$y + 2 * $margin + max(0, [llength $above] - 1) * $track_pitch + $row_gap}]
+    }
+    return [list $stubs $well_boxes $y]
+}
+
+# spines on metal2, each labelled with its net, ports made; VSS:* are shield spines
+proc draw_spines {spine_x spine_span ports} {
+    global spine_width
+    dict for {net x} $spine_x {
+        if {![dict exists $spine_span $net]} {
+            dict set spine_span $net [list 1.0 2.0]
+        }
+        set span [lsort -real [dict get $spine_span $net]]
+        set y1 [expr {[lindex $span 0] - 0.3}]
+        set y2 [expr {[lindex $span end] + 0.3}]
+        paint_box metal2 [expr {$x - $spine_width / 2.0}] $y1 [expr {$x + $spine_width / 2.0}] $y2
+        box [to_um [expr {$x - $spine_width / 2.0}]] [to_um $y1] [to_um [expr {$x + $spine_width / 2.0}]] \
+            [to_um [expr {$y1 + 0.3}]]
+        if {[string match VSS:* $net]} continue
+        label $net c metal2
+        if {$net in $ports} {
+            port make
+        }
+    }
+}
+
+# the top cell written as .mag and GDS
+proc write_cell {name out_dir} {
+    select top cell
+    puts "$name: [box size] um"
+    cellname filepath $name [file normalize $out_dir]
+    writeall force $name
+    gds write [file normalize $out_dir/$name.gds]
 }
