@@ -9,7 +9,8 @@ the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
 both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together.
 Device sizes, the capacitor array and the row contents are tables at the top of each script, so
 a changed cascode width or an added CMFB device is one line. The procs that paint, read the
-generated cells and assign tracks are shared in ``layout/draw.tcl``.
+generated cells, build transistor items, place the rows, draw the spines and write the cell are
+shared in ``layout/draw.tcl``.
 
 .. image:: gleak_integ1_layout.png
    :alt: gleak_integ1 layout, capacitor array on top, transistor rows below, spines at both sides
