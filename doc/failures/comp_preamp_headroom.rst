@@ -35,3 +35,7 @@ The preamp pair is nfet_01v8_lvt, W = 4 um, L = 0.15 um, at 10 uA a side. The
 comp bench prints the tail voltage with both inputs at VCM (tail_v). It read
 0.19 V at ss_cold in the schematic, where the comparator still drew its full
 20 uA of tail current and decided 1 mV in 1.5 ns.
+
+The pair has since grown to W = 12 um, L = 0.45 um for matching, with resistor
+loads (comp_offset_mismatch). tail_v then reads 0.27 V at ss_cold and the
+decision takes 1.1 ns.

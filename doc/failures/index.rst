@@ -20,7 +20,8 @@ except the layout notes, whose results come from the sign-off checks of the draw
    * - comp_sample_injection, comp_bench_search
      - comp
    * - comp_offset_mismatch
-     - comp, 30 mismatch samples at tt
+     - comp, 30 mismatch samples at tt and no mismatch at every corner, and threshold searches
+       with one gate offset at a time, run in ngspice outside signoff (the note says how)
    * - ota_gain_spread
      - ota1_gain
    * - loop_gain_feedforward
