@@ -67,10 +67,8 @@ xrefcs3 refcs 0 sky130_fd_pr__cap_mim_m3_1 W=11.18 L=11.18 MF=1 m=1
 vrefcal refcal 0 0
 vrefcs refcs 0 0
 
-* trtol=15 with KLU halves the run. At +0.5 FS and tt its stage-2 DC error was 0.054 %FS
-* against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
-* 1.7 mV a clock in v2
-.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
+* the modulator bench's options: trapezoidal rule with device bypass at the default trtol
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 bypass=1
 .save v(vdd) v(dith) v(y1) v(q1) v(xmod.v1p) v(xmod.v1m) v(vrefp) v(vrefn) v(vcm)
 .tran {tclk/20} {tstop}
 

@@ -53,9 +53,10 @@ xmod vdd 0 vinp vinm vcm vcmi vrefp vrefn ibias clk en rst cal dith y1 y2 gleak_
 xff1 clk y1 0 0 vdig vdig q1 sky130_fd_sc_hd__dfxtp_1
 xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
-* default trtol. With trtol=15 the run took 0.6 of the time, but in 3 of 12 runs both
-* flip-flops kept their old state through a rising clock edge after 95 ns of steady data
-.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
+* trapezoidal rule with device bypass at the default trtol: 2.4 times faster than gear on the
+* extracted core, with every flip-flop edge solved. trtol=15 made both flip-flops keep their old
+* state through a rising clock edge after 95 ns of steady data (doc/benches.rst)
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 bypass=1
 .save v(vdd) v(vinp) v(vinm) v(vrefp) v(vrefn) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m) v(y1) v(y2) v(q1) v(q2) i(vdd)
 .tran {tclk/20} {tstop}
 .csparam tfirst={nreset*tclk} tlast={(nreset+nmeas)*tclk}

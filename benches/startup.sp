@@ -50,10 +50,8 @@ xmod vdd 0 vinp vinm vcm vcmi vrefp vrefn ibias clk en rst cal dith y1 y2 gleak_
 xff1 clk y1 0 0 vdig vdig q1 sky130_fd_sc_hd__dfxtp_1
 xff2 clk y2 0 0 vdig vdig q2 sky130_fd_sc_hd__dfxtp_1
 
-* trtol=15 with KLU halves the run. At +0.5 FS and tt its stage-2 DC error was 0.054 %FS
-* against 0.040 at the default trtol of 7, while trtol=30 gave 0.77 from a spurious
-* 1.7 mV a clock in v2
-.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=15
+* the modulator bench's options: trapezoidal rule with device bypass at the default trtol
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 bypass=1
 .save v(vdd) v(xmod.vbn) v(xmod.vbnc) v(xmod.vbp) v(xmod.vbpc) v(xmod.v1p) v(xmod.v1m) v(xmod.v2p) v(xmod.v2m)
 .tran {tclk/20} {nclocks*tclk}
 

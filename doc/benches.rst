@@ -219,10 +219,140 @@ missed in CI. The DC errors read from Y1 and Y2 hardly move with the tolerance, 
 wrongly solved run could sign off before the row existed. The default tolerance takes about 1.6
 times the timepoints.
 
-At the default tolerance every flip-flop edge is solved, so the modulator bench now runs there,
-and the row flop_misses holds every corner and input at zero. The solver step that went wrong at
-trtol=15 was not isolated. cal_dither and startup still run at trtol=15, since neither reads the
-flip-flops, and cal_dither prints its flop_misses without a row.
+At the default tolerance every flip-flop edge is solved, so the modulator bench runs there, and
+the row flop_misses holds every corner and input at zero. The solver step that went wrong at
+trtol=15 was not isolated.
+
+Integration method and device bypass
+------------------------------------
+
+With the extracted core, a modulator run at the default tolerance took 36 to 46 minutes with
+gear integration, and the twelve of them set CI at 90 minutes. About 390 of the 420 timepoints
+of each clock fall in the 7 ns after each clock edge, where the clock generator, the latches,
+the DAC gates and the flip-flops switch one after another, and three quarters of the analysis is
+spent evaluating the kit's transistor models. Short runs of 40 clocks at ff and -0.5 FS (the
+deck of that sign-off run, with only its options changed) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, all at the default trtol
+     - Analysis time
+     - Timepoints
+     - flop_misses
+   * - gear, chgtol=1e-15 (the reference)
+     - 358 s
+     - 16,549
+     - 0
+   * - gear, chgtol=1e-14
+     - 247 s
+     - 9,443
+     - 0
+   * - trapezoidal, chgtol=1e-15
+     - 224 s
+     - 9,393
+     - 0
+   * - trapezoidal, chgtol=1e-14
+     - 172 s
+     - 6,065
+     - 1
+   * - gear with device bypass
+     - 198 s
+     - 16,650
+     - 0
+   * - trapezoidal with device bypass
+     - 135 s
+     - 9,425
+     - 0
+
+The looser charge tolerance lets the small nodes of the flip-flops through with fewer steps,
+and it missed a bit with the trapezoidal rule, so chgtol stays at 1e-15. Device bypass skips
+the evaluation of a transistor whose terminal voltages have not moved beyond the tolerances
+and reuses its linearised currents. The trapezoidal rule with device bypass was then run over
+the whole bench at four of the twelve cases, against the gear runs of the same sign-off run
+(extracted core, one ngspice run each, eight runs sharing the cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Options
+     - Time
+     - flop_misses
+     - Stage-1 DC error
+     - Stage-2 DC error
+     - Fitted leak
+     - g a1
+   * - ss_cold, 0 FS
+     - gear
+     - 2762 s
+     - 0
+     - 0.066 %FS
+     - 0.171 %FS
+     - 0.00161
+     - 0.50254
+   * - ss_cold, 0 FS
+     - trapezoidal, bypass
+     - 1152 s
+     - 0
+     - 0.070 %FS
+     - 0.203 %FS
+     - 0.00173
+     - 0.50242
+   * - ss_cold, +0.5 FS
+     - gear
+     - 2765 s
+     - 0
+     - 0.102 %FS
+     - 0.052 %FS
+     - 0.00170
+     - 0.50243
+   * - ss_cold, +0.5 FS
+     - trapezoidal, bypass
+     - 1031 s
+     - 0
+     - 0.106 %FS
+     - 0.083 %FS
+     - 0.00166
+     - 0.50241
+   * - ff, 0 FS
+     - gear
+     - 2313 s
+     - 0
+     - 0.099 %FS
+     - 0.272 %FS
+     - 0.00276
+     - 0.50225
+   * - ff, 0 FS
+     - trapezoidal, bypass
+     - 995 s
+     - 0
+     - 0.095 %FS
+     - 0.314 %FS
+     - 0.00261
+     - 0.50230
+   * - tt, +0.5 FS
+     - gear
+     - 2384 s
+     - 0
+     - 0.121 %FS
+     - 0.060 %FS
+     - 0.00207
+     - 0.50247
+   * - tt, +0.5 FS
+     - trapezoidal, bypass
+     - 1021 s
+     - 0
+     - 0.125 %FS
+     - 0.020 %FS
+     - 0.00206
+     - 0.50247
+
+Every flip-flop edge is solved, the stage-1 DC error moves by at most 0.004 %FS and g a1 by
+0.03 %. The stage-2 error and the fitted leak move by up to 0.04 %FS and 8 %, about as much as
+they move between two inputs at one corner, because a decision taken at a slightly different
+instant sends the loop along another trajectory. The modulator, startup and cal_dither decks
+therefore run with the trapezoidal rule and device bypass at the default truncation tolerance.
 
 Common-mode step benches
 ------------------------

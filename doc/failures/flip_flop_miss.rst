@@ -22,8 +22,9 @@ Fix
 ---
 
 The bitstreams are read from Y1 and Y2, the outputs of gleak_mod, in phi1 of the clock after each
-decision, where the flip-flops sample them, and the flip-flops stay on Y1 and Y2 as their load.
-The modulator bench runs at the default truncation tolerance, at which the same decks solve
-every flip-flop edge, and the row flop_misses holds every corner and input at zero. A rerun of
-the three decks at trtol=15 missed two bits at ss_cold and +0.5 FS. The solver step that goes
-wrong was not isolated (testbench reference, truncation tolerance).
+decision, where the flip-flops sample them, and the flip-flops stay on Y1 and Y2 as their load. The
+modulator bench runs at the default truncation tolerance, at which the same decks solve every
+flip-flop edge (now with the trapezoidal rule and device bypass, see doc/benches.rst), and the row
+flop_misses holds every corner and input at zero. A rerun of the three decks at trtol=15 missed two
+bits at ss_cold and +0.5 FS. The solver step that goes wrong was not isolated (testbench reference,
+truncation tolerance).
