@@ -48,8 +48,10 @@ Results
 -------
 
 Figures from the run of ``make crossings`` on commit "Bias layout keeps the schematic's finger
-widths", 2026-12-21. Limits are the specification's for the first four rows and the project's own
-for the rest. Misses are in bold.
+widths", 2026-12-21, except the comparator rows, which come from ``signoff sim
+benches/crossings.toml comp`` at the same four crossings after the comparator was resized for
+its offset (failure note "Comparator offset over mismatch"). Limits are the specification's for
+the first four rows and the project's own for the rest. Misses are in bold.
 
 .. list-table::
    :header-rows: 1
@@ -104,16 +106,16 @@ for the rest. Misses are in bold.
      - 3.2
    * - gleak_comp, decision time for 1 mV
      - <= 5 ns
-     - 0.54
-     - 0.69
+     - 0.57
+     - 0.74
      - 0.99
-     - 0.62
+     - 0.66
    * - gleak_comp, dither with DITH high and low
      - 0.16 to 0.24 FS
-     - 0.185, 0.185
-     - 0.186, 0.185
-     - 0.185, 0.185
-     - 0.220, 0.220
+     - 0.191, 0.191
+     - 0.190, 0.190
+     - 0.192, 0.192
+     - 0.215, 0.215
    * - gleak_comp, threshold with the dither off
      - +-0.01 FS
      - 0.0001
