@@ -164,7 +164,9 @@ equations over 200 seeds). The test or run column gives the figures of this desi
        read from the flip-flops.
      - major
      - The modulator bench runs at the default truncation tolerance. The same three runs then
-       solve every flip-flop edge, at about 1.6 times the timepoints.
+       solve every flip-flop edge, at about 1.6 times the timepoints. With the extracted core the
+       modulator-level decks use the trapezoidal rule with device bypass, which keeps every edge
+       solved at 0.4 of the time of gear.
      - Own row flop_misses = 0 at every corner and input. The three runs at both tolerances,
        figure by figure, in the testbench reference, which now says that the decisions are read
        from Y1 and Y2.
