@@ -20,66 +20,67 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - dc_gain_db
      - gleak_bias with gleak_integ1 in a clocked transient. The gain is the ratio of the settled
        output difference to the settled summing-node difference at two output levels.
-     - 78 to 133 s a run, 30 samples at ff in 64 minutes of CPU
+     - 75 to 171 s a run, 30 samples at ff in 63 minutes
    * - integ1_step
      - settle_ns
      - a 0.5 V differential output step in one phi2, timed from the decision edge to 0.1 %
-     - 66 to 74 s
+     - 77 to 92 s
    * - integ1_loop, integ2_loop
      - pm_deg
      - return ratio of the input pair in the phi2 configuration, from two AC runs. A transient
        settles the CMFB first, and its node and the summing nodes are then held through 1 GOhm.
-     - 45 to 53 s, 18 to 21 s
+     - 62 to 71 s, 23 to 27 s
    * - ratio1
      - a1
      - one clock of charge transfer; signoff runs 30 fixed-seed mismatch samples at tt
-     - 49 to 67 s a sample
+     - 62 to 95 s a sample
    * - switch_ron
      - ron_c_ns
      - operating points of every switch of both integrators and of the comparator at its signal
        level, times its capacitor
-     - 23 s
+     - 13 s
    * - bias_settle
      - settle_us
      - gleak_bias loaded by both integrators and both comparators, from EN rising
-     - 11 to 19 s
+     - 15 to 21 s
    * - comp
      - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
      - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
        run at 1 mV either side of the threshold, with the inputs at the common mode vic
-     - 8 to 18 s a run
+     - 8 to 21 s a run
    * - clkgen
      - gap, early phase, strobe, skew and current figures
      - 8 clocks, then power-down with CLK held low
-     - 12 to 17 s
+     - 12 to 16 s
    * - modulator
      - idd_ua, dc_error_fs_pct, leak_mu, gain_ga1
      - 24 clocks of wake-up with RST high, then 256 measured clocks at one DC input
-     - 2141 to 2768 s
+     - 1016 to 1322 s
    * - startup
      - settle_us
      - EN rises one clock after the clock starts, with RST high for 40 clocks
-     - 213 to 274 s
+     - 190 to 220 s
    * - powerdown
      - idd_ua
      - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
-     - 8 s
+     - 6 s
    * - cal_dither
      - dither_agree_pct, cal_input_error_fs, ones1_density
      - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
        input, 64 clocks
-     - 509 to 579 s
+     - 381 to 470 s
    * - cm_step1, cm_step2
      - cm_settle_clocks, cm_overshoot_pct
      - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
        outputs in phi2; their difference is the step response
-     - 166 to 248 s, 56 to 97 s
+     - 273 to 288 s, 91 to 111 s
 
-The times are the wall time of one run in ``signoff run -j 8 signoff/gleak.toml`` of commit
-49c34fb, with the extracted gleak_integ1 and gleak_bias, eight runs sharing the eight cores. That
-run took 85 minutes for the benches and 9 minutes for the planted faults. The twelve modulator
-runs take 485 of the 662 minutes that all runs took together, so two waves of them set
-the time of CI.
+The times are the wall time of one run in the CI run of commit e3c599c on a clean clone, with
+the extracted gleak_integ1 and gleak_bias, eight runs sharing the eight cores and two other
+ngspice runs on the machine for most of the time. The benches took 53 minutes and the planted
+faults 5, and CI 59 minutes in all. The twelve modulator runs take 230 of the 421 minutes that
+all runs took together. Before the modulator-level decks moved from gear integration to the
+trapezoidal rule with device bypass, each modulator run took 36 to 46 minutes and CI 90.
 
 Measurements
 ------------

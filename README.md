@@ -56,10 +56,9 @@ gleak_integ1 and gleak_bias are drawn (layout/*.tcl) and simulated from their ex
 gleak_integ2 are simulated from their schematics with estimated wire loads. The model, the
 calibration engine and the logic are not built yet, so no figure below comes from the model.
 
-Unless a row says otherwise, the figures come from `signoff run -j 8 signoff/gleak.toml` of commit
-49c34fb on 2026-12-21 (four corners, three DC inputs for the modulator rows). Rows marked CI come
-from the CI run of commit 19f0983 on a clean clone, after the switch and CAL benches were
-mended. Margin is the distance of the worst figure from its limit.
+The figures come from the CI run (`.ci/run`) of commit e3c599c on a clean clone on 2026-12-21,
+four corners and three DC inputs for the modulator rows. Margin is the distance of the worst
+figure from its limit.
 
 | Row | Limit | Worst figure | Margin | Runs |
 |---|---|---|---|---|
@@ -67,11 +66,11 @@ mended. Margin is the distance of the worst figure from its limit.
 | Stage-1 settling to 0.1 % of 0.5 V (extracted) | <= 85 ns | 55.2 ns at ss | 29.8 ns | four corners |
 | Stage-1 phase margin (extracted) | >= 60 deg | 88.3 deg at ff | 28.3 deg | four corners |
 | Stage-2 phase margin | >= 60 deg | 94.1 deg at ff | 34.1 deg | four corners |
-| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.84 us at tt | 2.16 us | four corners |
-| Active supply current | <= 800 uA | 388.3 uA | 411.7 uA | tt, three inputs |
+| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.83 us at ff | 2.17 us | four corners |
+| Active supply current | <= 800 uA | 389.1 uA | 410.9 uA | tt, three inputs |
 | Power-down current, clock stopped | <= 10 uA | 0.012 uA | 9.99 uA | ff |
-| DC error of each stage, typical | <= 1 %FS | 0.19 %FS at 0 FS | 0.81 %FS | tt, three inputs |
-| DC error of each stage | <= 2 %FS | 0.27 %FS at ff, 0 FS | 1.73 %FS | four corners, three inputs |
+| DC error of each stage, typical | <= 1 %FS | 0.21 %FS at 0 FS | 0.79 %FS | tt, three inputs |
+| DC error of each stage | <= 2 %FS | 0.29 %FS at ff, 0 FS | 1.71 %FS | four corners, three inputs |
 | Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.032 % | 0.30 % | tt, 30 samples |
 | Model against transistors, ones density | <= 2 %FS | not built | | |
 | SNDR at -6 dBFS after calibration | >= 60 dB | not built | | |
@@ -82,10 +81,10 @@ Rows of the project's own:
 | Row | Limit | Worst figure | Margin | Runs |
 |---|---|---|---|---|
 | Flip-flop misses in the modulator runs | 0 | 0 | 0 | four corners, three inputs |
-| Worst switch Ron*C at its signal level (CI) | <= 3 ns | 2.54 ns | 0.46 ns | ss_cold |
-| CAL input against its capacitor ratio (CI) | +-0.002 FS | -0.00005 FS at ss_cold | 0.00195 FS | tt, ss_cold, ff |
-| Stage-1 ones density during CAL (CI) | 0.5 +- 0.1 | 0.5 | 0.1 | tt, ss_cold, ff |
-| Stage-1 decisions that follow the dither with CAL high (CI) | >= 65 % | 81.25 % | 16.25 % | tt |
+| Worst switch Ron*C at its signal level | <= 3 ns | 2.54 ns | 0.46 ns | ss_cold |
+| CAL input against its capacitor ratio | +-0.002 FS | -0.00006 FS at tt | 0.00194 FS | tt, ss_cold, ff |
+| Stage-1 ones density during CAL | 0.5 +- 0.1 | 0.5 | 0.1 | tt, ss_cold, ff |
+| Stage-1 decisions that follow the dither with CAL high | >= 65 % | 76.6 % | 11.6 % | tt |
 | Stage-1 output common mode, RST high (extracted) | +-25 mV | -15.4 mV at ss | 9.6 mV | four corners |
 | Stage-1 output common mode, integrating (extracted) | +-25 mV | +18.8 mV at ff | 6.2 mV | four corners |
 | Stage-2 output common mode, RST high | +-25 mV | +11.2 mV at tt | 13.8 mV | four corners |
@@ -95,11 +94,11 @@ Rows of the project's own:
 | Stage-2 common-mode step, overshoot | <= 10 % | 0.006 % | 9.99 % | four corners |
 | Stage-1 gain over mismatch, every sample (extracted) | >= 42 dB | 43.46 dB | 1.46 dB | ff, 30 samples |
 | Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 14.0 mV (sigma 4.54 mV) | missed | ff, 30 samples |
-| Comparator decision time for 1 mV, inputs at 0.875, 0.9 and 0.925 V | <= 5 ns | 1.52 ns at ss_cold | 3.48 ns | four corners |
-| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.221 FS at ss_cold | 0.019 FS | four corners |
+| Comparator decision time for 1 mV, inputs at 0.875, 0.9 and 0.925 V | <= 5 ns | 1.11 ns at ss_cold | 3.89 ns | four corners |
+| Comparator-1 dither, DITH high and low | 0.16 to 0.24 FS | 0.218 FS at ss_cold | 0.022 FS | four corners |
 | Comparator threshold with the dither off | +-0.01 FS | 0.0001 FS | 0.0099 FS | four corners |
-| Comparator-1 threshold over mismatch, mean and 3 sigma | +-0.025 FS | 0.043 FS (sigma 0.014 FS) | missed | tt, 30 samples |
-| Comparator-1 dither over mismatch, each sign | 0.16 to 0.24 FS | 0.2047 FS | 0.035 FS | tt, 30 samples |
+| Comparator-1 threshold over mismatch, mean and 3 sigma | +-0.025 FS | -0.0136 FS (sigma 0.0041 FS) | 0.0114 FS | tt, 30 samples |
+| Comparator-1 dither over mismatch, each sign | 0.16 to 0.24 FS | 0.2095 FS | 0.031 FS | tt, 30 samples |
 | Non-overlap gaps | 2 to 4 ns | 3.72 ns at ss | 0.28 ns | four corners |
 | Non-overlap gaps, ff at -40 C | >= 2 ns | 2.05 ns | 0.05 ns | ff, -40 C |
 | Early phases ahead of their phase | 1 to 2 ns | 1.98 ns at ss | 0.02 ns | four corners |
@@ -110,15 +109,18 @@ Rows of the project's own:
 | Clock generator current, power-down and running | <= 4 uA, <= 60 uA | 0.010 uA, 29.7 uA | | ff, tt |
 | Bias outputs to 10 mV from EN (extracted) | <= 1 us | 0.19 us at ss_cold | 0.81 us | four corners |
 
-The two missed rows and the three cases at the crossings of the ranges (doc/crossings.rst) are in
-signoff/pending with their reasons. The modulator at tt draws 388 uA. Its fitted stage-1 leak is
-0.0019 to 0.0021 at tt and ss, an A1 of about 48 dB in the loop, so the calibration-lift stretch
-row is at risk.
+The missed offset row and the three cases at the crossings of the ranges (doc/crossings.rst) are
+in signoff/pending with their reasons, and doc/failures/ota_offset_mismatch.rst records the
+attempts on the offset. The modulator at tt draws 389 uA. Its fitted stage-1 leak is 0.0020 to
+0.0022 at tt and ss, an A1 of about 48 dB in the loop, so the calibration-lift stretch row is at
+risk.
 
-CI took 90 minutes on 8 cores (5423 s, commit 19f0983), above the 60 minutes aimed at. The twelve modulator
-runs set it: at the default truncation tolerance, with the extracted core, each takes 37 to
-46 minutes of analysis (164,000 to 194,000 timepoints), so they fill two waves of the eight cores.
-doc/benches.rst gives the time of every bench.
+That CI run took 59 minutes (3553 s) on 8 cores, with two other ngspice runs sharing the machine
+for most of it. Its bench runs add up to 421 minutes, 230 of them in the twelve modulator runs
+(17 to 22 minutes each), so CI is bound by the total work and not by one long run. The
+modulator-level decks use the trapezoidal rule with device bypass at the default truncation
+tolerance, which took 0.4 of the time of gear integration with every flip-flop edge solved
+(doc/benches.rst). doc/benches.rst gives the time of every bench.
 
 ## Sign-off
 
