@@ -21,6 +21,9 @@ except the layout notes, whose results come from the sign-off checks of the draw
      - comp
    * - comp_offset_mismatch
      - comp, 30 mismatch samples at tt
+   * - ota_offset_mismatch
+     - operating points of the ota1_gain deck at ff and of single devices at ff and ss, then ota1_gain
+       with 30 mismatch samples at ff, and integ1_step, integ1_loop and cm_step1 at ff and ss
    * - ota_gain_spread
      - ota1_gain
    * - loop_gain_feedforward
