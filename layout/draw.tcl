@@ -188,6 +188,18 @@ proc add_to_track {channel net x} {
     }
 }
 
+# one track a net in a channel, from its lowest track up; an empty name leaves a gap
+proc channel_tracks {channel nets first_y} {
+    global track_pitch
+    set index 0
+    foreach net $nets {
+        if {$net ne ""} {
+            dict set ::tracks [track_key $channel $net] [expr {$first_y + $index * $track_pitch}]
+        }
+        incr index
+    }
+}
+
 # Device rows stacked bottom up between routing channels and centred on one line. spacing
 # gives {gap margin} for each row type, with * for the rest. Fills ::tracks and ::spans, and
 # returns the pin stubs, the n-well boxes and the top of the last channel.
@@ -204,14 +216,7 @@ proc place_rows {row_items widths channels centre spacing} {
         lassign [dict get $spacing $key] gap margin
 
         # channel below
-        set index 0
-        foreach net $below {
-            if {$net ne ""} {
-                dict set ::tracks [track_key $channel_index $net] \
-                    [expr {$y + $margin + $index * $track_pitch}]
-            }
-            incr index
-        }
+        channel_tracks $channel_index $below [expr {$y + $margin}]
         set below_channel $channel_index
         incr channel_index
         set y [expr {$y + 2 * $margin + max(0, [llength $below] - 1) * $track_pitch}]
@@ -254,14 +259,7 @@ proc place_rows {row_items widths channels centre spacing} {
         set y [expr {$y + $height}]
 
         # channel above
-        set index 0
-        foreach net $above {
-            if {$net ne ""} {
-                dict set ::tracks [track_key $channel_index $net] \
-                    [expr {$y + $margin + $index * $track_pitch}]
-            }
-            incr index
-        }
+        channel_tracks $channel_index $above [expr {$y + $margin}]
         incr channel_index
         set y [expr {$y + 2 * $margin + max(0, [llength $above] - 1) * $track_pitch + $row_gap}]
     }
