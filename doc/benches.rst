@@ -227,12 +227,14 @@ trtol=15 was not isolated.
 Integration method and device bypass
 ------------------------------------
 
-With the extracted core, a modulator run at the default tolerance took 36 to 46 minutes with
-gear integration, and the twelve of them set CI at 90 minutes. About 390 of the 420 timepoints
-of each clock fall in the 7 ns after each clock edge, where the clock generator, the latches,
-the DAC gates and the flip-flops switch one after another, and three quarters of the analysis is
-spent evaluating the kit's transistor models. Short runs of 40 clocks at ff and -0.5 FS (the
-deck of that sign-off run, with only its options changed) gave:
+With the extracted core, a modulator run at the default tolerance took 36 to 46 minutes with gear
+integration in ``signoff run -j 8 signoff/gleak.toml`` of commit 49c34fb, and the twelve of them
+set CI at 90 minutes. In the 40-clock gear run below, about 390 of the 420 timepoints of each clock
+fall in the 7 ns after each clock edge, where the clock generator, the latches, the DAC gates and
+the flip-flops switch one after another, and three quarters of the analysis is spent evaluating the
+kit's transistor models. Short runs of 40 clocks at ff and -0.5 FS (the deck of that sign-off run
+on the extracted core, with only its options changed and 16 measured clocks, one ngspice run each)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +432,9 @@ Figures of the CAL, switch, bias and comparator benches
 
 Each figure below comes from the schematic (xschem netlists with estimated wire loads), from
 ``signoff sim signoff/gleak.toml BENCH --corner CORNER`` with the options shown, on a machine
-shared with other simulations. None comes from the model or from an extracted layout.
+shared with other simulations, before the comparator was resized for its offset. The two
+comparator rows are the exception: they come from the CI run of commit e3c599c, with the resized
+comparator simulated from its schematic. None comes from the model or from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -474,13 +478,14 @@ shared with other simulations. None comes from the model or from an extracted la
      - 6 s each
    * - comp, ``--at vic=0.875,0.9,0.925``
      - tt, ss, ss_cold, ff
-     - decide_ns 0.746 at tt, 1.058 at ss, 1.484 to 1.517 at ss_cold, 0.562 at ff. The
-       dither of each sign moves by under 0.001 FS across the three common modes.
-     - 17 s for the three at tt
+     - decide_ns 0.754 to 0.756 at tt, 1.021 to 1.023 at ss, 1.105 to 1.109 at ss_cold, 0.612 to
+       0.614 at ff
+     - 8 to 21 s a run
    * - comp, ``--samples 30``
      - tt
-     - dither_off_fs from -0.031 to +0.024 FS, sigma 0.0140 FS (11.2 mV), mean and 3 sigma
-       0.043 FS, which misses the 0.025 FS row (failure note "Comparator offset over mismatch").
-       dither_pos_fs 0.2020 to 0.2047 FS, dither_neg_fs 0.2023 to 0.2049 FS.
-     - 223 s, 519 s of CPU
+     - dither_off_fs at the mean and 3 sigma from -0.0136 to +0.0112 FS (sigma 0.0041 FS), within
+       the 0.025 FS row. dither_pos_fs 0.2038 to 0.2095 FS, dither_neg_fs 0.2040 to 0.2089 FS.
+       Before the resizing the same run gave a sigma of 0.0140 FS (failure note "Comparator
+       offset over mismatch").
+     - 8 to 21 s a run
 
