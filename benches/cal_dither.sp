@@ -2,8 +2,9 @@ gleak calibration dither on transistors: CAL high with a seeded random DITH
 .include spice/gleak_mod.spice
 .include build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
-* input at +0.5 FS through wake-up, which the CAL select must keep out
-.param fclk=5.12e6 tclk={1/fclk} fs=0.8 vin=0.5
+* vin is the input through wake-up, which the CAL select must keep out; it has no default
+* here, so a row without vin in its at fails on the undefined parameter
+.param fclk=5.12e6 tclk={1/fclk} fs=0.8
 .param twake=1n nreset=24 ncal=64
 .param tstop={(nreset+ncal+0.5)*tclk}
 

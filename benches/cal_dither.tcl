@@ -1,11 +1,30 @@
 #!/usr/bin/env tclsh
-# post script of the cal_dither bench: reads cal_dither.dat in the run folder
+# post script of the cal_dither bench: reads cal_dither.dat in the run folder and C0 from the RTL
 
 source [file join [file dirname [info script]] lib measure.tcl]
 
 set a1 0.5
 set nreset 24
 set ncal 64
+
+# C0 is the logic's constant, CAL_INPUT in LSB 2^-16 of full scale
+proc cal_constant {path} {
+    if {![file exists $path]} {
+        error "no logic source $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    set found [regexp -all -inline -line {^\s*localparam\s+int\s+CAL_INPUT\s*=\s*(\S+?)\s*;} $text]
+    if {[llength $found] != 2} {
+        error "CAL_INPUT is defined [expr {[llength $found] / 2}] times in $path, expected once"
+    }
+    set value [lindex $found 1]
+    if {![string is integer -strict $value]} {
+        error "CAL_INPUT is not an integer: $value"
+    }
+    return [expr {$value / 65536.0}]
+}
 
 # a capacitor column holds one value of the run's model
 proc constant_column {column what} {
@@ -25,7 +44,7 @@ proc constant_column {column what} {
 # The loop input is fitted with the leak, since mean(y1) + (v1[N] - v1[0]) /
 # (a1 N) read 0.0006 FS low at tt and 0.0008 FS at ff. The CAL path puts Ccal (VREFP - VCM) on the positive side each clock,
 # an input of Ccal (VREFP - VCM) / (Cs1 FS), with FS = VREFP - VREFN.
-proc cal_figures {path first count a1} {
+proc cal_figures {path first count a1 constant} {
     set columns [measure::read_wrdata $path 11]
     lassign $columns times vdd dith out1 q1 v1p v1m vrefp vrefn vcm ccal_column cs1_column
     measure::check_grid $times
@@ -74,6 +93,8 @@ proc cal_figures {path first count a1} {
         cal_gain_ga1 $ga1 \
         cal_input_expected_fs $expected \
         cal_input_error_fs [expr {$input - $expected}] \
+        cal_constant_fs $constant \
+        cal_constant_error_fs [expr {$input - $constant}] \
         ones1_density [expr {double($ones) / $count}] \
         dither_agree_pct [expr {100.0 * $agree / $count}] \
         dither_density [expr {double($dither_ones) / $count}] \
@@ -84,7 +105,10 @@ proc cal_figures {path first count a1} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-    if {[catch {cal_figures [file join $folder cal_dither.dat] $nreset $ncal $a1} figures]} {
+    set logic [file join [file dirname [info script]] .. rtl gleak_digital.sv]
+    if {[catch {
+        cal_figures [file join $folder cal_dither.dat] $nreset $ncal $a1 [cal_constant $logic]
+    } figures]} {
         puts stderr "cal_dither: $figures"
         exit 1
     }

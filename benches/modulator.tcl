@@ -69,15 +69,15 @@ proc modulator_figures {path a1 a2 nreset nmeas} {
         gain_ga1 $ga1 \
         flop_misses $misses \
         fs_v [measure::mean $fs] \
-        y1 $y1 y2 $y2 v1 $v1 v2 $v2]
+        x $x y1 $y1 y2 $y2 v1 $v1 v2 $v2]
 }
 
-# DC of Yc = z^-1 Y1 + (1 - z^-1) Y2 + k z^-m Y2 against the input, each stage's window
-# residue removed through its integrator's end states as for the stage errors
-proc corrected_error {figures a1 a2 k} {
+# DC of dout = Yc - offset, Yc = z^-1 Y1 + (1 - z^-1) Y2 + k z^-m Y2, against the input, each
+# stage's window residue removed through its integrator's end states as for the stage errors
+proc corrected_error {figures a1 a2 k offset} {
     set stage1 [measure::loop_input [dict get $figures y1] [dict get $figures v1] $a1]
     set stage2 [measure::loop_input [dict get $figures y2] [dict get $figures v2] $a2]
-    return [expr {$stage1 + $k * $stage2 - [dict get $figures x_fs]}]
+    return [expr {$stage1 + $k * $stage2 - $offset - [dict get $figures x_fs]}]
 }
 
 # stage-1 ones density of the transistors against the model's, in %FS
@@ -90,16 +90,15 @@ proc agreement {ones_transistors ones_model clocks} {
     return [expr {100.0 * abs(2.0 * ($ones_transistors - $ones_model) / $clocks)}]
 }
 
-# the model's leak at the run's v1, since it rises towards the ends of the swing
-proc model_leak {parameters v1} {
-    set square 0.0
-    foreach state $v1 {
-        set square [expr {$square + $state * $state}]
-    }
-    set square [expr {$square / [llength $v1]}]
-    set centre [dict get $parameters leak1]
-    set edge [dict get $parameters leak1_edge]
-    return [expr {$centre + ($edge - $centre) * $square / (0.625 * 0.625)}]
+# The model's stage-1 equation run over the transistors' decisions and input from
+# their first state, and fitted as their states are, so that both leaks are seen through
+# the same weighting of v1. The offset is left out, because the fit has no offset term
+# and would read the model's offset as leak.
+proc model_leak {parameters v1 x y1} {
+    set states [params::stage1_states [lindex $v1 0] $y1 $x \
+        [dict get $parameters leak1] [dict get $parameters leak1_edge] [dict get $parameters ga1] 0.0]
+    lassign [measure::fit_leak $states $x $y1] pole
+    return [expr {1.0 - $pole}]
 }
 
 proc modulator_bench {root folder vin} {
@@ -112,7 +111,8 @@ proc modulator_bench {root folder vin} {
     set figures [modulator_figures [file join $folder modulator.dat] $a1 $a2 $nreset $nmeas]
 
     # model at the same corner and input
-    set parameters [model_run::parameters $folder]
+    lassign [params::make $folder] - - report
+    set parameters [params::read_file [file join $folder gleak.params]]
     set ones_model [dict get [model_run::vvp $root $folder model_dc \
         [list +vin=$vin +reset_clocks=$nreset +clocks=$nmeas]] ones1]
     set ones [dict get $figures ones1]
@@ -120,9 +120,10 @@ proc modulator_bench {root folder vin} {
     # calibration on the model, applied to the transistors' decisions
     set calibration [model_run::vvp $root $folder cal [list +vin_wake=$vin +bypass=0]]
     set k [dict get $calibration k]
-    set error_corrected [corrected_error $figures $a1 $a2 $k]
+    set offset [dict get $calibration offset]
+    set error_corrected [corrected_error $figures $a1 $a2 $k $offset]
 
-    set leak_model [model_leak $parameters [dict get $figures v1]]
+    set leak_model [model_leak $parameters [dict get $figures v1] [dict get $figures x] [dict get $figures y1]]
     set ga1_model [dict get $parameters ga1]
     return [dict create \
         idd_ua $idd \
@@ -135,9 +136,13 @@ proc modulator_bench {root folder vin} {
         ones1_model [expr {double($ones_model) / $nmeas}] \
         agree_fs_pct [agreement $ones $ones_model $nmeas] \
         k_model $k \
+        offset_model $offset \
         leak_mu [dict get $figures leak_mu] \
         leak_model $leak_model \
         leak_error_pct [expr {100.0 * ([dict get $figures leak_mu] - $leak_model) / $leak_model}] \
+        leak_step [dict get $report stage1_leak_fit] \
+        leak_step_model [dict get $report stage1_leak_model_fit] \
+        leak_step_error_pct [expr {100.0 * ([dict get $report stage1_leak_fit] - [dict get $report stage1_leak_model_fit]) / [dict get $report stage1_leak_model_fit]}] \
         gain_ga1 [dict get $figures gain_ga1] \
         gain_ga1_model $ga1_model \
         gain_error_pct [expr {100.0 * ([dict get $figures gain_ga1] - $ga1_model) / $ga1_model}] \

@@ -538,8 +538,9 @@ proc datasheet::wakeup {path} {
     lappend rows [list $reset high low high LFSR low \
         [format "integrators released after %d clocks (%.2f us)" $reset [expr {$reset * $micro}]]]
     lappend rows [list [expr {$cal_rise + $start}] high low high LFSR low "updates of k start"]
+    lappend rows [list [expr {$cal_rise + $cal / 2}] high low high LFSR low "offset window opens"]
     lappend rows [list [expr {$cal_rise + $cal}] high low low low high \
-        [format "calibration done after %d clocks (%.2f ms from en), k frozen" $cal \
+        [format "calibration done after %d clocks (%.2f ms from en), k and the offset estimate frozen" $cal \
             [expr {($cal_rise + $cal) * $micro / 1000}]]]
     return [dict create rows $rows reset $reset cal $cal]
 }

@@ -226,3 +226,121 @@ equations over 200 seeds). The test or run column gives the figures of this desi
        (gleak_integ2 and gleak_clkgen byte for byte, gleak_comp and gleak_bias with a few unprobed
        inner nets renamed by xschem), and their shortest benches at tt give the same figures to
        the printed digits. Read at the next review.
+
+Review of the built specification
+---------------------------------
+
+The whole that met the specification (model, calibration engine, flow, datasheet and drawn
+stage-1 core) was reviewed once more after its sign-off run. The failing cases below come from
+that reading and from runs of the landed cal testbench at other OTA offsets. E4, E6 and E7 are
+not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The calibration was never run near zero loop input during CAL (the CAL imbalance plus the
+       OTA offset, which cancel for a part about one sigma of offset below zero). There k landed
+       up to 11 times its bound away from mu at every corner, with either sign, and at ss the
+       SNDR after calibration fell to 59.5 dB.
+     - critical
+     - The first loop has a dead zone of about mu delta / (g a1) (0.95 mV at ss), at whose edges
+       a slow slipping pattern reached the update through the 1.6 kHz high-pass. The high-pass
+       corner moved to 6.4 kHz, and the low-pass sections to 25 kHz, which also took most of
+       the bias of k at large loop inputs away. The offset estimate takes the mean of Yc, in
+       which the correction returns what the dead zone holds back
+       (doc/failures/cal_dead_zone.rst).
+     - The cal bench sweeps the loop input over +-(3 sigma + c0), 0.25 mV apart within 2 mV of
+       zero, ten seeds a point. The sndr row takes the worst tone of the sweep's two worst points
+       over every seed, of a coarser grid and of the part's own offset. Own row cal_k_share.
+   * - E2
+     - Every k figure was one draw: one noise seed and an LFSR restarted a fixed four clocks
+       before wake.
+     - major
+     - Every calibration case runs over ten fixed seeds, each setting the model's noise and the
+       idle clocks before wake as the logic bench draws them.
+     - sndr and cal_lift take the worst seed. Own row cal_k_share (share of k within its bound,
+       at least 0.9). The worst k ratio is printed with its loop input and seed.
+   * - E3
+     - The model's leak left out the top plates' parasitic and was adjusted until it matched,
+       and the leak fitted to the transistors' v1 spanned -15.8 % (ss, +-0.5 FS) to +19.8 %
+       (ff, 0 FS) of it.
+     - major
+     - The leak is the secant gain of the stage-1 OTA at three walk levels with every capacitor
+       on the summing node, top plates included, compared with the transistors through the same
+       fit (doc/model.rst). tt, ss_cold and ff now agree within -5.0 to +5.3 %. At ss, +-0.5 FS
+       the transistors still read 15 to 16 % below the model, for a reason not found yet
+       (doc/failures/model_leak_ss_edge.rst), so the row stays at +-25 %.
+     - model_leak_fit at every corner and input, and own row model_step_leak_fit (the stage-1
+       deck's step-fit leak against the model's, +-10 %).
+   * - E4
+     - The common-mode step rows cannot fail, because the step never reaches the switched-capacitor
+       refresh.
+     - major
+     - Not repaired yet.
+     - None yet.
+   * - E5
+     - The model's wake-up row at -0.5 FS repeated the +0.5 FS row, since the model holds v1 at
+       zero under RST.
+     - minor
+     - The model row is gone. cal_dither runs on transistors at -0.5 FS as well as +0.5 FS.
+     - cal_input, cal_ones1_density and cal_input_c0 at tt, ss_cold and ff, both inputs.
+   * - E6
+     - The power-down bench held RST low, a state the logic never leaves the modulator in.
+     - minor
+     - Not repaired yet.
+     - None yet.
+   * - E7
+     - At ff, 1.7 V, 105 C the stage-1 gain on its last chord is 41.25 dB, and at ff, 1.9 V,
+       -40 C both output common modes sit 27 to 29 mV above VCM.
+     - major
+     - Not repaired yet.
+     - Both cases stand in signoff/pending.
+   * - E8
+     - doc/plots.tcl measured SNDR with its own window and peak search, and the 3 sigma offset
+       of the cal bench was typed in.
+     - minor
+     - The plots take the cal bench's measure (Hann window, tone bin 127, bins 3 to 512). The
+       cal bench measures the OTA's offset spread at its own corner over 30 fixed-seed mismatch
+       samples (offset_sigma, doc/model.rst).
+     - make plots checks that the -6 dBFS point equals the cal bench's figure for the same run
+       (sndr_own_first_db). tests/test_plots.tcl holds the two measures equal on one record.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's additions beyond the specification were reviewed before any of them was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A plain mean of the stage-1 bitstream over 4096 clocks errs by up to 0.57 mV, and a fixed
+       C0 against the transistors' c0 adds up to 0.3 mV.
+     - major
+     - gleak_digital averages the corrected output Yc in a triangular window over the second
+       half of CAL and subtracts C0 = 365 x 2^-16 FS. After ready the estimate is taken out of
+       dout. Yc rather than Y1, because near zero loop input the leak holds Y1's mean at zero
+       (doc/failures/cal_dead_zone.rst). The CAL select is not reversed, so c0 stays assumed.
+     - Own row cal_offset_residual (+-1 mV at every corner over every calibration of the cal
+       bench). Own row cal_input_c0 (the transistors' c0 against C0 within 5e-4 FS at tt,
+       ss_cold and ff, both inputs). Own row cal_ratio (Ccal/Cs1 over 30 samples). The logic
+       bench checks the estimate bit for bit and against the model's loop input.
+   * - F2 to F5
+     - The vibration mode's figures at the calibration's bound, its noise and distortion, the
+       transistor wake-up run and the decimated words.
+     - major
+     - Not built yet.
+     - None yet.

@@ -64,7 +64,7 @@ tree synthesis and timing is repaired then.
    * - en, rst_int, cal, dith
      - outputs, settled within 40
      - gleak_mod samples them ahead of the fall of phi1e
-   * - ready, k, dout
+   * - ready, k, offset, dout
      - outputs, settled within 117.2
      - the host takes them 78.1 ns before its next edge
 
@@ -81,8 +81,9 @@ Results
 -------
 
 These figures come from one run of ``signoff sim signoff/gleak.toml flow --corner tt --out
-build/sim_flow``, on the routed layout with parasitics extracted by OpenRCX. The flow took 504 s
-with two threads and other work running (447 s in its stages), against the 6 minutes aimed at.
+build/sim_flow`` on the RTL with the offset estimate, on the routed layout with parasitics
+extracted by OpenRCX. The flow took 257 s with two threads while one cal bench ran beside it. The
+run of the RTL before the offset estimate took 504 s beside other work.
 
 .. list-table::
    :header-rows: 1
@@ -90,19 +91,23 @@ with two threads and other work running (447 s in its stages), against the 6 min
    * - Figure
      - Value
    * - standard cells (with taps, without fill)
-     - 3,773
+     - 5,297
    * - registers
-     - 309
+     - 395
    * - cell area
-     - 30,753 um2 (45 % of the core)
+     - 41,909 um2 (45 % of the core)
    * - die area
-     - 70,775 um2
+     - 96,106 um2
    * - route violations
      - 0
    * - setup slack, slow and fast
-     - 36.33 ns (fast, clk), 37.94 ns (slow, clk)
+     - 36.26 ns (slow, clk), 37.90 ns (fast, clk)
    * - hold slack, slow and fast
-     - 0.08 ns (slow, asynchronous group), 0.15 ns (slow, clk), 0.27 ns (fast)
+     - 0.12 ns (fast, asynchronous group), 0.14 ns (fast, clk), 0.35 ns (slow, asynchronous
+       group), 0.59 ns (slow, clk)
+
+The offset estimate added 86 registers and about 11,200 um2 of cells, most of them in the two
+accumulators of 31 and 42 bits and their adders.
 
 The worst setup path is a port path, because the budgets leave the logic far more time between
 registers than it needs.

@@ -60,12 +60,16 @@ Ports
      - out
      - 12
      - correction coefficient, signed, LSB 2^-16
+   * - offset
+     - out
+     - 12
+     - input-referred offset estimate, signed, LSB 2^-16
    * - dout
      - out
      - 20
-     - corrected output Yc, signed, LSB 2^-16
+     - corrected output Yc, less the offset estimate once ready is high, signed, LSB 2^-16
 
-Every output comes straight from a register, except k, which bypass masks. rst_n clears every register, including the dither LFSR. The LFSR is
+Every output comes straight from a register, except k and offset, which bypass masks. rst_n clears every register, including the dither LFSR. The LFSR is
 otherwise left running, so that each wake-up starts the dither at a different point of its
 sequence.
 
@@ -91,8 +95,11 @@ wake-up. The table counts rising edges from the one on which en rises.
      - rst_int falls, after 24 clocks
    * - 535
      - updates of k start, at clock 512 of cal
+   * - 4119
+     - the offset window opens, at clock 4096 of cal
    * - 8215
-     - cal falls after 8192 clocks, dith returns low, k freezes and ready rises
+     - cal falls after 8192 clocks, dith returns low, k freezes, the offset estimate is held and
+       ready rises
 
 cal rises one clock before rst_int falls, so that the first sample with the integrators released
 is already taken with the input at VCM. dith is low whenever cal is low. The LFSR is 23 bits long
@@ -114,8 +121,11 @@ Band-pass filter and update
 ---------------------------
 
 The update uses the signs of e = B(Yc) and r = B(z^-2 Y2). Each B is one high-pass section, the
-input less a tracked mean that moves by 2^-9 of the difference each clock (corner near 1.6 kHz),
-followed by three low-pass sections with a step of 2^-4 (about 26 kHz together). The filters work
+input less a tracked mean that moves by 2^-7 of the difference each clock (corner near 6.4 kHz),
+followed by three low-pass sections with a step of 2^-5 (about 13 kHz together). A corner at
+1.6 kHz let the slow pattern at the edges of the first loop's dead zone bias k to either sign for
+loop inputs within about 1 mV of zero, and sections with a step of 2^-4 left k up to 1.2e-3 below
+the leak at loop inputs beyond 5 mV (doc/failures/cal_dead_zone.rst). The filters work
 on 28-bit values with an LSB of 2^-24. The three low-pass sections are needed, because one of them
 leaves the shaped stage-2 error in charge of both signs (doc/failures/lms_single_lowpass.rst).
 
@@ -142,6 +152,30 @@ and it saturates at the ends of its range. The step is halved every 1024 clocks.
 bypass holds the k output at 0 and stops the updates. The accumulator keeps its value, so k
 returns when bypass falls.
 
+Offset estimate
+---------------
+
+During cal the loop input is the CAL imbalance c0 = Ccal (VREFP - VCM) / (Cs1 FS) plus the
+input-referred offset, and the dither has no mean. Over the second half of cal, clocks 4096 to
+8191, the corrected output Yc is weighted by a triangle that rises from 0 to 2047 and falls from
+2048 to 1, so that its weights add up to 2^22:
+
+    offset = sum(w Yc) / 2^22 - C0
+
+Yc is averaged rather than Y1, because within about 1 mV of zero loop input the leak holds the
+mean of Y1 at zero and the input appears only as a shift of v1, which the correction term
+k z^-2 Y2 returns. The triangle makes the error from the loops' states at the ends of the window
+negligible, where a plain mean of 4096 decisions errs by up to 2/4096 FS.
+
+The weights come from two accumulators and no multiplier. ramp holds the running sum of Yc and
+ramp_sum the running sum of ramp, which weights the first half from 2048 down to 1. At clock 2048
+of the window ramp_sum becomes 2048 ramp - ramp_sum, which turns those weights into 0 up to 2047,
+and ramp restarts, so that the second half is weighted from 2048 down to 1. ramp is 31 bits and
+ramp_sum 42 bits wide. C0 is the localparam CAL_INPUT, 365 in LSB 2^-16 (0.0055695 FS), the nominal
+c0 at tt. The result is rounded to the LSB, saturated to 12 bits and held from the last clock of
+cal until en falls. Once ready is high, dout is Yc less the estimate. bypass holds offset at 0, so
+dout is then the raw output Y.
+
 Logic bench
 -----------
 
@@ -150,8 +184,10 @@ vvp once per case in a run folder (build/logic by default, or its argument). Eve
 ideal parameter set of tests/cases/model_ideal.params (cal_input 0.0056 FS) with a flat stage-1
 leak, leak1 = leak1_edge = mu. The seed sets the idle clocks between reset and wake (75 to 2015 for
 seeds 1 to 10), which moves the dither sequence, because the ideal set has no noise for the model's
-seed to act on. The bench runs one case with bypass at mu = 4e-3, and ten seeds at each of
-mu = 5e-4, 1e-3, 4e-3 and 2e-2.
+seed to act on. The bench runs one case with bypass at mu = 4e-3, ten seeds at each of
+mu = 5e-4, 1e-3, 4e-3 and 2e-2, and two seeds at each of eight input offsets at mu = 4e-3
+(+-0.48 mV, +-3 mV, +-13.7 mV and +-40 mV, the last pair past the offset word's range of
++-25 mV).
 
 Each case checks the following:
 
@@ -161,8 +197,12 @@ Each case checks the following:
   rises at least one clock before rst_int falls.
 - cal lasts at most 8192 clocks, dith is high on 40 to 60 % of them and low outside cal, ready
   rises only once cal has fallen and stays high, and k does not move after ready.
-- dout equals Yc formed in the testbench from the decisions and k on every clock of the run, or
-  equals Y, with k at 0, in the bypass case.
+- dout equals Yc formed in the testbench from the decisions and k on every clock of the run, less
+  the offset once ready is high, or equals Y, with k and offset at 0, in the bypass case.
+- offset stays 0 until ready and does not move after it. It equals the estimate recomputed in the
+  testbench from Yc as the testbench forms it, weighted in 64-bit integers, and lies within
+  3.75e-4 FS (0.3 mV) of the model's loop input less C0, or at the end of its range where that
+  lies beyond it.
 - With clk stopped low, wake falling clears en without a clock edge, and en stays low.
 - k lands within max(0.25 mu, 8e-4) of mu.
 
@@ -216,5 +256,6 @@ The planted fault tests/faults/lms_sign_reversed.patch reverses the update. Appl
 run with the same command, it drove k to the ends of its range (0 of 10 seeds landed at every leak)
 and gave failures = 4.
 
-The bench does not cover input offsets, comparator offsets, noise, an output-dependent leak or a
-stage-2 leak. Those belong to the cal bench on the model, with its rows on abs(k - mu).
+The bench takes input offsets only for the offset estimate, and does not cover comparator offsets,
+noise, an output-dependent leak or a stage-2 leak. Those belong to the cal bench on the model,
+with its rows on abs(k - mu) and on the offset left after wake-up.

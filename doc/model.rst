@@ -41,9 +41,16 @@ The modulator bench (``benches/modulator.tcl``, a command bench) runs the transi
 ``benches/modulator.sp`` on the corner's header and netlist, then ``params::make`` at the same
 corner, then ``tb/model_dc_tb.sv`` at the same DC input over the same 24 reset and 256 measured
 clocks. agree_fs_pct is the difference of the two stage-1 ones densities, 2 ones / 256 - 1, in
-%FS. Because these DC inputs lock both loops into short patterns, the bench also compares the
-leak and g a1 fitted to the transistors' sampled v1 with the model's, leak1(v1) taken at the
-run's rms v1 (rows model_leak_fit, within 25 %, and model_gain_fit, within 1 %).
+%FS. Because these DC inputs lock both loops into short patterns, the bench also fits the leak
+and g a1 to the transistors' sampled v1 by least squares and compares them with the model's
+(rows model_leak_fit and model_gain_fit). The model's leak in that comparison is found the same
+way: the model's stage-1 equation is run over the transistors' decisions and input from their
+first state, and the same fit is applied to the states it gives. Both leaks are then weighted
+alike over v1, which matters because the runs start from reset and sit between 0 and 0.75 FS
+for most of the window. The model's offset is left out of that run, because the fit has no offset
+term and would read an offset as leak. The bench prints the stage1 deck's step-fit leak beside
+the leak that the same step fit finds on the model's equation over the same walk (leak_step,
+leak_step_model and leak_step_error_pct).
 
 The same bench then calibrates the model at that corner with gleak_digital (``tb/cal_tb.sv``,
 the input held at the run's DC input during wake-up) and applies the k found to the
@@ -57,15 +64,31 @@ Parameters
 
 The capacitor ratios come from the MIM units of the netlist under test (units counted by their
 nets and sized by W and L, each size's capacitance read from the kit's model at the corner), so
-a Cf1 of four units gives a1 = 1. The leak of stage 1 comes from the OTA's chord gain A between
-two settled states at the end of phi1, where the summing nodes float and v1 = -A vs, as
+a Cf1 of four units gives a1 = 1. The other figures are fitted by least squares to the settled
+states of clocked runs with driven decisions, except the leak of stage 1, which is derived below.
+Noise figures are estimates from .noise.
+
+Stage-1 leak
+~~~~~~~~~~~~
+
+Charge on the summing-node island is kept from the end of phi1 to the end of phi2. In phi1 the
+input top plates sit at VCMI and the island holds Cf and the summing-node parasitic Cp at
+vs = -v1 / A. In phi2 the top plates join it, and when they leave at the end of phi2 they carry
+away Cin vs. With the feedback capacitance Cf (Cf1 and its parallel parasitic) this gives
 
     mu1 = (Cin / Cf) / (A + 1 + (Cin + Cp) / Cf)
 
-with Cin = Cs1 + Ccal, Cf = Cf1 with its parallel parasitic, and Cp what else loads the summing
-node in the netlist. The script's comment derives it from the charge at the summing node. The
-other figures are fitted by least squares to the settled states of clocked runs with driven
-decisions. Noise figures are estimates from .noise.
+where Cin is everything that the top plates carry between VCMI and the summing node: Cs1, Ccal
+and the top plates' own parasitics. All are read from the netlist under test. In the extracted
+core the top plates carry 144 fF besides their units (60 fF of it to the bottom plates, the rest
+to the substrate, the CMFB node and VCMI), 14 % of Cs1 with Ccal. A is the secant gain v1 / vs
+with the offset taken out, not the slope, because the charge lost each clock is Cin vs itself.
+
+The stage1 deck walks v1 through 0, 0.6, 0.4, 0.2, 0, -0.2, -0.4, -0.6 and 0 V and samples v1
+and vs at the end of each phi1. The chord between the two signs of each level is the secant gain
+there with the offset and the even-order part removed. The three leaks that it gives at 0.25,
+0.5 and 0.75 FS are fitted by least squares with leak1(v) = leak1 + (leak1_edge - leak1)
+(v / 0.625)^2, which is the form the model uses.
 
 Where the netlist's capacitors give an a1 above 0.5, as with the planted Cf1 of four units, the
 stage1 deck shrinks its references and input by 0.5 / a1, so that v1 walks the same levels and
@@ -75,7 +98,8 @@ units' extracted parasitics left in, gave a1 = 1, ga1 = 0.961 and leak1 = 0.0034
 
 The values below come from ``make model CORNER=tt`` and ``make model CORNER=ss`` run on commit
 d158919, with gleak_integ1 and gleak_bias extracted (capacitance only) and
-gleak_integ2 and gleak_comp from their schematics. Values are in FS (0.8 V) unless a unit is named.
+gleak_integ2 and gleak_comp from their schematics, except leak1 and leak1_edge, which come from
+the modulator runs named under the stage-1 leak. Values are in FS (0.8 V) unless a unit is named.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +117,13 @@ gleak_integ2 and gleak_comp from their schematics. Values are in FS (0.8 V) unle
      - 0.50251
      - 0.50121
    * - leak1
-     - stage1, chord gain over v1 = -0.2 to +0.2 V with the capacitors
-     - 0.00177
-     - 0.00177
+     - stage1, secant leaks at 0.25, 0.5 and 0.75 FS with the top plates, fitted value at 0
+     - 0.00200
+     - 0.00187
    * - leak1_edge
-     - stage1, mean leak of the 0.4 to 0.6 V chords of either sign
-     - 0.00195
-     - 0.00316
+     - stage1, the same fit at 0.625 FS
+     - 0.00207
+     - 0.00234
    * - v1_clip
      - stage1, v1 after three dm clocks from 0 at +0.5 FS (the OTA's swing)
      - 1.986
@@ -238,5 +262,103 @@ signoff/gleak.toml ota1_gain ratio1 --corner tt,ss --samples 0 -j 2``, extracted
      - -21.1 mV
      - -16.9 mV (ota1_gain)
 
-The stage1 deck also prints the leak fitted to its eight steps: 0.00193 at tt and 0.00230 at ss,
-between leak1 and leak1_edge as a mean over the pattern's v1 range should be.
+The stage1 deck also fits the leak to its own eight steps (stage1_leak_fit), and the report
+prints beside it the leak that the same fit finds on the model's equation over the same walk
+(stage1_leak_model_fit).
+
+Leak against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the modulator bench, ``signoff sim signoff/gleak.toml modulator
+--corner C --at vin=V -j 1``, one run for each corner and input, on the working tree of 4fbe132
+with gleak_integ1 and gleak_bias extracted (capacitance only) and the other cells from their
+schematics. The ss_cold run at 0 FS and the ff runs at +-0.5 FS ran the changed bench. The
+other runs were made before the leak was changed and were refitted offline with the new
+``params::stage1`` on their own stage1 logs and waveforms, which the benches' determinism on an
+unchanged deck allows. leak_model is the model's leak through the same fit, and the
+error is the transistors' against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - leak1, leak1_edge
+     - Fitted leak at -0.5, 0, +0.5 FS
+     - Error at -0.5, 0, +0.5 FS
+     - Before (chord gains, no top plates, leak at rms v1)
+   * - tt
+     - 0.00200, 0.00207
+     - 0.00198, 0.00198, 0.00206
+     - -4.1, -2.8, -0.3 %
+     - +7.3, +9.0, +11.6 %
+   * - ss
+     - 0.00187, 0.00234
+     - 0.00197, 0.00208, 0.00199
+     - -16.0, -2.9, -15.1 %
+     - -15.8, -2.3, -14.9 %
+   * - ss_cold
+     - 0.00165, 0.00170
+     - 0.00162, 0.00162, 0.00165
+     - -5.0, -3.5, -3.0 %
+     - +4.9, +6.8, +7.1 %
+   * - ff
+     - 0.00258, 0.00268
+     - 0.00269, 0.00278, 0.00269
+     - +0.3, +5.3, +0.2 %
+     - +13.9, +19.8, +13.9 %
+
+The step fit of the stage1 deck reads 2 to 8 % below the model's equation over the same walk at
+every corner (-6.7 % at tt, -2.4 % at ss, -8.0 % at ss_cold, -6.6 % at ff). At ss the model
+follows the stage1 deck, whose secant gain falls from 273 at 0.2 V to 210 at 0.6 V, while the
+modulator's stage 1 at +-0.5 FS, where v1 spends most of the window between 0.25 and 0.75 FS,
+shows no such rise of the leak. The note on the stage-1 leak at ss keeps the attempts.
+
+Stage-1 OTA offset over mismatch
+--------------------------------
+
+The cal bench calibrates at the offset spread of the stage-1 OTA at its own corner, so it
+measures that spread in its own run. ``offset_sigma::measure FOLDER SAMPLES``
+(``model/offset_sigma.tcl``) runs the deck ``model/offset1.sp`` once for each of seeds 1 to 30,
+on the corner's header with MC_MM_SWITCH=1 and the seed set, as signoff makes its own mismatch
+samples, and on the netlist under test. It returns the mean and the sample standard deviation of
+the input-referred offset in volts.
+
+The deck is the ota1_gain bench cut to 13 clocks. RST falls at the start of phi1 of clock 12,
+where the summing nodes float and the OTA is closed through Cf1 alone, so v1 settles near the
+offset. The DAC step of that clock moves v1 by about -0.2 V. The offset is vs + v1/A at the
+release, with A the chord gain over the step. A sample fails when ngspice fails or prints an
+error, when the operating point falls back to a transient one, when a state is missing or not a
+number, or when the release state is not that of a working integrator (output common mode outside
+0.75 to 1.05 V, v1 beyond 0.1 V, a step outside -0.45 to -0.1 V, a chord gain below 20). One
+failed sample fails the measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Mean
+     - Sigma
+     - CPU of the 30 runs
+   * - offset1, seeds 1 to 30
+     - ff
+     - 0.367 mV
+     - 4.498 mV
+     - 46 s
+   * - offset1, seeds 1 to 30
+     - ss
+     - 0.396 mV
+     - 4.531 mV
+     - 47 s
+   * - ota1_gain, the same headers
+     - ff
+     - 0.384 mV
+     - 4.543 mV
+     - 130 s
+
+The offset1 rows come from ``signoff sim signoff/gleak.toml cal --corner ff`` and ``--corner ss``
+runs of the cal bench on a tree of commit 4fbe132 with this script added, gleak_integ1 and
+gleak_bias extracted (capacitance only). The ota1_gain row is that deck run by ngspice outside
+signoff on the same 30 headers, and it equals the ota1_offset row of the sign-off record. Against
+it the short deck differs by at most 0.14 mV in any sample and reads sigma 1.0 % low. The cal
+bench prints the sigma it used as offset_sigma_mv at every corner.

@@ -6,16 +6,19 @@
 #   tclsh doc/plots.tcl stamp OUT COMMAND
 
 package require math::fourier
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib spectrum.tcl]
+
+# the cal bench's measure and tone, named as this file was sourced
+namespace eval plots [list variable measure [namespace which spectrum::measure] \
+    tone_bin $spectrum::tone_bin band_bin $spectrum::band_bin]
 
 namespace eval plots {
     variable fclk 5.12e6
-    variable band 40e3
     variable points 65536
     variable lsb [expr {2.0 ** -16}]
     variable ranges {dout {-524288 524287} k {-2048 2047}}
-    # blackman-harris, four terms; its main lobe spans 4 bins either side
+    # blackman-harris, four terms, for the spectrum picture alone
     variable window_terms {0.35875 0.48829 0.14128 0.01168}
-    variable lobe 4
 }
 
 # integers one a line; dout records hold exactly 2^16 of them
@@ -104,44 +107,17 @@ proc plots::spectrum {samples} {
     return $rows
 }
 
-# signal is the largest in-band bin and its lobe; noise is the rest of the band above the DC lobe
+# SNDR and amplitude of a tone record by the cal bench's own measure, at its tone bin
 proc plots::sndr {samples} {
     variable fclk
-    variable band
-    variable lobe
-    lassign [bin_powers $samples] powers weights
-    set count [llength $samples]
-    set last [expr {int($band * $count / $fclk)}]
-    set first $lobe
-    set peak $first
-    for {set bin $first} {$bin <= $last} {incr bin} {
-        if {[lindex $powers $bin] > [lindex $powers $peak]} {
-            set peak $bin
-        }
-    }
-    if {$peak - $lobe < $first || $peak + $lobe > $last} {
-        error "the tone at bin $peak is too near the band edges"
-    }
-    set signal 0.0
-    set noise 0.0
-    for {set bin $first} {$bin <= $last} {incr bin} {
-        if {abs($bin - $peak) <= $lobe} {
-            set signal [expr {$signal + [lindex $powers $bin]}]
-        } else {
-            set noise [expr {$noise + [lindex $powers $bin]}]
-        }
-    }
-    if {$noise <= 0 || $signal <= 0} {
-        error "no noise or no signal in the band"
-    }
-    set energy 0.0
-    foreach weight $weights {
-        set energy [expr {$energy + $weight * $weight}]
-    }
-    set power [expr {2 * $signal / ($count * $energy)}]
-    return [dict create amplitude_dbfs [expr {10 * log10($power / 0.5)}] \
-        sndr_db [expr {10 * log10($signal / $noise)}] \
-        frequency [expr {$peak * $fclk / $count}]]
+    variable lsb
+    variable measure
+    variable tone_bin
+    variable band_bin
+    set scaled [lmap sample $samples {expr {$sample * $lsb}}]
+    set result [{*}$measure $scaled $tone_bin $band_bin]
+    dict set result frequency [expr {$tone_bin * $fclk / [llength $samples]}]
+    return $result
 }
 
 proc plots::k_trace {values} {

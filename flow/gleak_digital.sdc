@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 set inputs [get_ports {wake rst_n y1 y2 bypass}]
 set to_modulator [get_ports {en rst_int cal dith}]
-set to_host [get_ports {ready k[*] dout[*]}]
+set to_host [get_ports {ready k[*] offset[*] dout[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 [all_outputs]

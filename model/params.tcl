@@ -101,14 +101,15 @@ proc params::mim_unit {card} {
     return [list $nodes $width $length $multiplier]
 }
 
-# units of every role, and the plain capacitors on the summing nodes of both
-# integrators (an extracted cell has them, a schematic has none)
+# units of every role, and the plain capacitors on the summing nodes and on the
+# input top plates of both integrators (an extracted cell has them, a schematic has none)
 proc params::read_capacitors {path} {
     variable roles
     set cell ""
     set found {}
     set mims [dict create]
     set parasitic [dict create gleak_integ1 {0.0 0.0} gleak_integ2 {0.0 0.0}]
+    set top_plate [dict create gleak_integ1 0.0 gleak_integ2 0.0]
     foreach card [netlist_cards $path] {
         set fields [regexp -all -inline {\S+} $card]
         if {[lindex $fields 0] eq ".subckt"} {
@@ -138,6 +139,8 @@ proc params::read_capacitors {path} {
                     set shunt [expr {$shunt + $farads}]
                 }
                 dict set parasitic $cell [list $shunt $feedback]
+            } elseif {"tp" in $nodes} {
+                dict set top_plate $cell [expr {[dict get $top_plate $cell] + $farads}]
             }
         }
     }
@@ -163,6 +166,7 @@ proc params::read_capacitors {path} {
         dict set result $role $units
     }
     dict set result parasitic $parasitic
+    dict set result top_plate $top_plate
     return $result
 }
 
@@ -170,7 +174,7 @@ proc params::read_capacitors {path} {
 proc params::unit_sizes {capacitors} {
     set sizes {}
     dict for {role units} $capacitors {
-        if {$role eq "parasitic"} {
+        if {$role in {parasitic top_plate}} {
             continue
         }
         foreach unit $units {
@@ -187,7 +191,7 @@ proc params::unit_sizes {capacitors} {
 proc params::role_values {capacitors unit_values} {
     set values [dict create]
     dict for {role units} $capacitors {
-        if {$role eq "parasitic"} {
+        if {$role in {parasitic top_plate}} {
             continue
         }
         set sum 0.0
@@ -238,20 +242,65 @@ proc params::smallest_chord {v1 vs} {
 
 # Leak of a parasitic-insensitive integrator with a finite gain A. Charge at the
 # summing node is kept from the end of phi1 (Cf holds v, Cp holds vs = -v/A,
-# the input plates sit at VCMI) to the end of phi2 (every input plate on the
-# summing node), so with D = Cf (1 + 1/A) + (Cin + Cp) / A
+# the input top plates sit at VCMI) to the end of phi2 (every input top plate
+# on the summing node), so with D = Cf (1 + 1/A) + (Cin + Cp) / A
 #   v[n+1] = (Cf (1 + 1/A) + Cp / A) / D v[n] + sum of Ci (bottom-plate steps) / D
 # and mu = 1 - p = (Cin / Cf) / (A + 1 + (Cin + Cp) / Cf), near a1 / A.
-# Cin is every plate switched onto the summing node in phi2 (Cs1 with Ccal),
-# Cp what else loads it. The top plates' own parasitics in the extracted core
-# (about 0.15 pF) are left out, because with them the leak near v1 = 0 reads
-# above the one fitted to the same run's steps over +-0.6 V.
+# Cin is everything that the top plates carry between VCMI and the summing node
+# (Cs1, Ccal and the top plates' own parasitics), Cp what else loads the summing
+# node. A is the secant gain v / vs at the state, offset removed, because the
+# charge lost each clock is Cin vs itself and not its change.
 proc params::leak {gain input feedback shunt} {
     if {$gain <= 1 || $feedback <= 0 || $input <= 0 || $shunt < 0} {
         error "leak of gain $gain with Cin $input, Cf $feedback and Cp $shunt"
     }
     set ratio [expr {$input / $feedback}]
     return [expr {$ratio / ($gain + 1.0 + $ratio + $shunt / $feedback)}]
+}
+
+# levels (FS) and leaks of the walk 0, 0.6, 0.4, 0.2, 0, -0.2, -0.4, -0.6, 0 V,
+# each level's gain taken as the chord between its two signs
+proc params::walk_leaks {v1 vs scale input feedback shunt} {
+    if {[llength $v1] != 9 || [llength $vs] != 9} {
+        error "the walk needs nine states of v1 and vs"
+    }
+    set levels {}
+    set leaks {}
+    foreach {high low} {3 5 2 6 1 7} {
+        set gain [chord_gain [lindex $v1 $low] [lindex $vs $low] [lindex $v1 $high] [lindex $vs $high]]
+        lappend levels [expr {([lindex $v1 $high] - [lindex $v1 $low]) / (2 * $scale)}]
+        lappend leaks [leak $gain $input $feedback $shunt]
+    }
+    return [list $levels $leaks]
+}
+
+# leak(v) = centre + (edge - centre) (v / 0.625)^2 through the leaks at the
+# walk's levels (FS) by least squares; returns centre and edge
+proc params::leak_shape {levels leaks} {
+    if {[llength $levels] != [llength $leaks] || [llength $levels] < 2} {
+        error "leak shape needs two or more levels with their leaks"
+    }
+    set rows {}
+    foreach level $levels {
+        lappend rows [list 1.0 [expr {($level / 0.625) ** 2}]]
+    }
+    lassign [measure::least_squares $rows $leaks "the levels are not distinct"] centre rise
+    return [list $centre [expr {$centre + $rise}]]
+}
+
+# the model's stage-1 equation from a first state over given decisions and inputs
+proc params::stage1_states {first decisions inputs centre edge gain offset} {
+    if {[llength $inputs] != [llength $decisions]} {
+        error "stage-1 states need one input a decision"
+    }
+    set v $first
+    set states [list $v]
+    foreach y $decisions x $inputs {
+        set leak [expr {$centre + ($edge - $centre) * ($v / 0.625) ** 2}]
+        set v [expr {(1.0 - $leak) * $v + $gain * ($x + $offset - $y)}]
+        lappend states $v
+    }
+    return $states
 }
 
 # v[n+1] = p v[n] + ga (x + offset - y[n]) fitted with x known; returns p, ga
@@ -591,23 +640,28 @@ proc params::stage1 {header netlist capacitors valuesName sourcesName} {
 
     # chords: 0.6 and 0.4 V, -0.4 and -0.6 V for the edge, 0.2 and -0.2 V near zero
     set centre [chord_gain [lindex $v1 5] [lindex $vs 5] [lindex $v1 3] [lindex $vs 3]]
-    set edge_high [chord_gain [lindex $v1 1] [lindex $vs 1] [lindex $v1 2] [lindex $vs 2]]
-    set edge_low [chord_gain [lindex $v1 6] [lindex $vs 6] [lindex $v1 7] [lindex $vs 7]]
     foreach {index wanted} {1 0.6 2 0.4 3 0.2 5 -0.2 6 -0.4 7 -0.6} {
         if {abs([lindex $v1 $index] - $wanted) > 0.06} {
             error "stage1: v1 is [lindex $v1 $index] V where the pattern puts $wanted V"
         }
     }
 
+    # leak at each level from the chord between its two signs, the secant gain
+    # with the offset and the even part taken out
     set cs1 [dict get $farads Cs1]
     set cf1 [dict get $farads Cf1]
     set ccal [dict get $farads Ccal]
     lassign [dict get $capacitors parasitic gleak_integ1] shunt feedback
-    set input [expr {$cs1 + $ccal}]
+    set top_plate [dict get $capacitors top_plate gleak_integ1]
+    set input [expr {$cs1 + $ccal + $top_plate}]
     set feedback_total [expr {$cf1 + $feedback}]
-    set leak_centre [leak $centre $input $feedback_total $shunt]
-    set leak_edge [expr {([leak $edge_high $input $feedback_total $shunt]
-        + [leak $edge_low $input $feedback_total $shunt]) / 2}]
+    lassign [walk_leaks [lrange $v1 0 $count] [lrange $vs 0 $count] $scale $input $feedback_total $shunt] levels leaks
+    lassign [leak_shape $levels $leaks] leak_centre leak_edge
+
+    # the model's equation over the walk, fitted as the steps are
+    set walk [stage1_states [lindex $states 0] $stage1_pattern [lrepeat $count 0.5] \
+        $leak_centre $leak_edge $ga1 $offset]
+    set model_pole [lindex [step_fit $walk $stage1_pattern 0.5] 0]
 
     # offset from the summing node at v1 = 0, as the gain bench takes it
     set ota_offset [expr {[lindex $vs 4] + [lindex $v1 4] / $centre}]
@@ -626,8 +680,8 @@ proc params::stage1 {header netlist capacitors valuesName sourcesName} {
     dict set values cal_input [expr {$ccal * [::measure::mean $lifts] / ($cs1 * $scale)}]
     dict set sources a1 "Cs1/Cf1 from the MIM units of the netlist, model capacitance at this corner"
     dict set sources ga1 "stage1 deck, least-squares fit of the eight driven steps"
-    dict set sources leak1 "stage1 deck, ota chord gain over v1 of +-0.2 V with Cs1, Ccal, Cf1 and the summing-node parasitic"
-    dict set sources leak1_edge "stage1 deck, mean leak of the 0.4 to 0.6 V chords of either sign"
+    dict set sources leak1 "stage1 deck, secant gains at v1 of 0.2, 0.4 and 0.6 V with Cs1, Ccal, the top plates, Cf1 and the summing node, fitted value at 0"
+    dict set sources leak1_edge "stage1 deck, the same fit at 0.625 FS"
     dict set sources v1_clip "stage1 deck, v1 after three dm clocks from 0 at +0.5 FS"
     dict set sources offset1 "stage1 deck, fitted loop input less the applied +0.5 FS"
     dict set sources cal_input "Ccal (VREFP - VCM) / (Cs1 FS), MIM units and the stage1 deck's references"
@@ -640,6 +694,8 @@ proc params::stage1 {header netlist capacitors valuesName sourcesName} {
         stage1_gain_centre_db [expr {20 * log10($centre)}] \
         stage1_ota_offset_mv [expr {1000 * $ota_offset}] \
         stage1_leak_fit [expr {1.0 - $pole}] \
+        stage1_leak_model_fit [expr {1.0 - $model_pole}] \
+        stage1_top_plate_ff [expr {1e15 * $top_plate}] \
         stage1_cm_mv [expr {1000 * ([::measure::mean [list [lindex $commons 0] [lindex $commons 4] [lindex $commons 8]]] - 0.9)}]]
     dict set figures fs $scale
     return $figures

@@ -13,6 +13,7 @@ module gleak_digital (
     output logic               dith,
     output logic               ready,
     output logic signed [11:0] k,
+    output logic signed [11:0] offset,
     output logic signed [19:0] dout
 );
 
@@ -23,6 +24,13 @@ module gleak_digital (
     localparam int ACC_WIDTH = 18;
     localparam int ACC_MAX = 2 ** (ACC_WIDTH - 1) - 1;
     localparam int ACC_MIN = -(2 ** (ACC_WIDTH - 1));
+    localparam int RAMP_WIDTH = 31;
+    localparam int MEAN_WIDTH = 42;
+    localparam int WORD_MAX = 2 ** 11 - 1;
+    localparam int WORD_MIN = -(2 ** 11);
+
+    // nominal CAL imbalance Ccal (VREFP - VCM) / (Cs1 FS) at tt, LSB 2^-16
+    localparam int CAL_INPUT = 365;
 
     // wake synchroniser
     // wake low clears en with no clock, so stopping clk as wake falls still powers
@@ -122,14 +130,59 @@ module gleak_digital (
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             dout <= '0;
+        else if (ready && !bypass)
+            dout <= y_corrected - 20'(offset);
         else
             dout <= y_corrected;
     end
 
+    // offset estimate, the mean of Yc over the second half of cal in a triangular window
+    // Yc and not y1, because near zero loop input the leak holds y1's mean at zero and only
+    // k z^-2 Y2 carries the input. ramp sums Yc and ramp_sum sums ramp; at the midpoint
+    // 2048 ramp - ramp_sum turns the falling weights of the first half into rising ones, so
+    // the weights run 0 to 2047 and 2048 down to 1 and add up to 2^22.
+    logic window, midpoint;
+    logic signed [RAMP_WIDTH-1:0] ramp, ramp_next;
+    logic signed [MEAN_WIDTH-1:0] ramp_sum, ramp_sum_next;
+    logic signed [MEAN_WIDTH-1:0] mean_rounded;
+    logic signed [11:0] offset_held;
+
+    assign window = cal && cal_count[12];
+    assign midpoint = cal_count[11:0] == 12'h800;
+    assign ramp_next = midpoint ? RAMP_WIDTH'(y_corrected) : ramp + RAMP_WIDTH'(y_corrected);
+    assign ramp_sum_next = midpoint ? (MEAN_WIDTH'(ramp) <<< 11) - ramp_sum + MEAN_WIDTH'(y_corrected)
+                                    : ramp_sum + MEAN_WIDTH'(ramp_next);
+    assign mean_rounded = (ramp_sum_next + MEAN_WIDTH'(2 ** 21)) >>> 22;
+    assign offset = bypass ? 12'sd0 : offset_held;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            ramp <= '0;
+            ramp_sum <= '0;
+            offset_held <= '0;
+        end else begin
+            if (window) begin
+                ramp <= ramp_next;
+                ramp_sum <= ramp_sum_next;
+            end
+            if (cal_last) begin
+                if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) > MEAN_WIDTH'(WORD_MAX))
+                    offset_held <= 12'(WORD_MAX);
+                else if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) < MEAN_WIDTH'(WORD_MIN))
+                    offset_held <= 12'(WORD_MIN);
+                else
+                    offset_held <= 12'(mean_rounded - MEAN_WIDTH'(CAL_INPUT));
+            end
+        end
+    end
+
     // band-pass filters, LSB 2^-24
-    // one high-pass section near 1.6 kHz and three low-pass sections near 52 kHz;
-    // a single low-pass section leaves the shaped stage-2 error dominant in
-    // both signs and the update barely follows the leak
+    // one high-pass section near 6.4 kHz and three low-pass sections near 25 kHz (13 kHz
+    // together). A high-pass corner at 1.6 kHz let the slow pattern at the edges of the first
+    // loop's dead zone, within 1 mV of zero loop input, bias k to either sign. Low-pass
+    // sections near 52 kHz let the shaped stage-2 error, which follows E1, pull k below the
+    // leak by up to 1.2e-3 at large loop inputs, and a single section leaves that error in
+    // charge of both signs.
     logic signed [FILTER_WIDTH-1:0] error_in, error_dc, error_hp;
     logic signed [FILTER_WIDTH-1:0] error_lp1, error_lp2, error_lp3;
     logic signed [FILTER_WIDTH-1:0] ref_in, ref_dc, ref_hp;
@@ -145,15 +198,15 @@ module gleak_digital (
             {error_dc, error_lp1, error_lp2, error_lp3} <= '0;
             {ref_dc, ref_lp1, ref_lp2, ref_lp3} <= '0;
         end else begin
-            error_dc <= error_dc + (error_hp >>> 9);
-            error_lp1 <= error_lp1 + ((error_hp - error_lp1) >>> 4);
-            error_lp2 <= error_lp2 + ((error_lp1 - error_lp2) >>> 4);
-            error_lp3 <= error_lp3 + ((error_lp2 - error_lp3) >>> 4);
+            error_dc <= error_dc + (error_hp >>> 7);
+            error_lp1 <= error_lp1 + ((error_hp - error_lp1) >>> 5);
+            error_lp2 <= error_lp2 + ((error_lp1 - error_lp2) >>> 5);
+            error_lp3 <= error_lp3 + ((error_lp2 - error_lp3) >>> 5);
 
-            ref_dc <= ref_dc + (ref_hp >>> 9);
-            ref_lp1 <= ref_lp1 + ((ref_hp - ref_lp1) >>> 4);
-            ref_lp2 <= ref_lp2 + ((ref_lp1 - ref_lp2) >>> 4);
-            ref_lp3 <= ref_lp3 + ((ref_lp2 - ref_lp3) >>> 4);
+            ref_dc <= ref_dc + (ref_hp >>> 7);
+            ref_lp1 <= ref_lp1 + ((ref_hp - ref_lp1) >>> 5);
+            ref_lp2 <= ref_lp2 + ((ref_lp1 - ref_lp2) >>> 5);
+            ref_lp3 <= ref_lp3 + ((ref_lp2 - ref_lp3) >>> 5);
         end
     end
 

@@ -6,7 +6,11 @@ namespace eval logic {
     variable leaks {5e-4 1e-3 4e-3 2e-2}
     variable seeds {1 2 3 4 5 6 7 8 9 10}
     variable least_share 0.8
-    variable fields {mu seed bypass cal_clocks k_lsb k_fs landed sequence_failures reset_unknowns}
+    variable offsets {-0.05 -0.0171 -0.00375 -0.0006 0.0006 0.00375 0.0171 0.05}
+    variable offset_leak 4e-3
+    variable offset_seeds {1 2}
+    variable fields {mu seed bypass cal_clocks k_lsb k_fs offset_lsb offset_expected_fs landed
+        sequence_failures reset_unknowns}
 }
 
 # fields of one vvp log; anything short of a whole, readable run is an error
@@ -37,7 +41,7 @@ proc logic::read_log {path} {
         }
         dict set result $name $value
     }
-    foreach name {seed bypass cal_clocks k_lsb landed sequence_failures reset_unknowns} {
+    foreach name {seed bypass cal_clocks k_lsb offset_lsb landed sequence_failures reset_unknowns} {
         if {![string is integer -strict [dict get $result $name]]} {
             error "$path: $name is not an integer"
         }
@@ -83,8 +87,8 @@ proc logic::unknowns {runs} {
     return $count
 }
 
-# case parameter file: the ideal set with a flat stage-1 leak
-proc logic::write_params {base path mu} {
+# case parameter file: the ideal set with a flat stage-1 leak and an input offset
+proc logic::write_params {base path mu {offset 0}} {
     set fh [open $base]
     set lines [split [string trimright [read $fh] \n] \n]
     close $fh
@@ -94,22 +98,25 @@ proc logic::write_params {base path mu} {
         if {[regexp {^(leak1|leak1_edge)\s} $line -> name]} {
             set line "$name $mu"
             incr replaced
+        } elseif {[regexp {^offset1\s} $line]} {
+            set line "offset1 $offset"
+            incr replaced
         }
         lappend out $line
     }
-    if {$replaced != 2} {
-        error "$base: leak1 and leak1_edge not found once each"
+    if {$replaced != 3} {
+        error "$base: leak1, leak1_edge and offset1 not found once each"
     }
     set fh [open $path w]
     puts $fh [join $out \n]
     close $fh
 }
 
-proc logic::simulate {folder name mu seed bypass} {
+proc logic::simulate {folder name mu seed bypass {offset 0}} {
     variable root
     set params [file join $folder $name.params]
     set log [file join $folder $name.log]
-    write_params [file join $root tests cases model_ideal.params] $params $mu
+    write_params [file join $root tests cases model_ideal.params] $params $mu $offset
     if {[catch {exec vvp -n [file join $folder logic.vvp] +gleak_params=$params +gleak_seed=$seed \
             +mu=$mu +bypass=$bypass >& $log} message]} {
         error "vvp failed in $name: $message"
@@ -122,6 +129,9 @@ proc logic::main {folder} {
     variable leaks
     variable seeds
     variable least_share
+    variable offsets
+    variable offset_leak
+    variable offset_seeds
 
     set start [clock milliseconds]
     file mkdir $folder
@@ -151,6 +161,17 @@ proc logic::main {folder} {
         }
     }
     lappend runs {*}$landing
+
+    # offset estimate, out to both ends of its word
+    foreach offset $offsets {
+        foreach seed $offset_seeds {
+            set run [simulate $folder "offset${offset}_seed$seed" $offset_leak $seed 0 $offset]
+            lappend runs $run
+            puts [format "offset %g seed %d: %d LSB against %.1f, sequence failures %d" $offset $seed \
+                [dict get $run offset_lsb] [expr {65536 * [dict get $run offset_expected_fs]}] \
+                [dict get $run sequence_failures]]
+        }
+    }
 
     set shares [shares $landing]
     if {[dict size $shares] != [llength $leaks]} {

@@ -6,6 +6,9 @@ module logic_tb;
     localparam int RESET_CLOCKS = 24;
     localparam int CAL_LIMIT = 8192;
     localparam int WAKE_LIMIT = 9000;
+    localparam int WINDOW_START = CAL_LIMIT / 2;
+    localparam int WORD_MAX = 2047;
+    localparam int WORD_MIN = -2048;
 
     // stimulus
     logic clk = 1'b0;
@@ -15,7 +18,7 @@ module logic_tb;
     logic bypass = 1'b0;
 
     logic en, rst_int, cal, dith, ready;
-    logic signed [11:0] k;
+    logic signed [11:0] k, offset;
     logic signed [19:0] dout;
     logic y1, y2;
 
@@ -30,7 +33,7 @@ module logic_tb;
     gleak_digital dut (
         .clk(clk), .rst_n(rst_n), .wake(wake), .y1(y1), .y2(y2), .bypass(bypass),
         .en(en), .rst_int(rst_int), .cal(cal), .dith(dith), .ready(ready),
-        .k(k), .dout(dout));
+        .k(k), .offset(offset), .dout(dout));
 
     gleak_model modulator (
         .VDD(1.8), .VSS(0.0), .VINP(0.9), .VINM(0.9), .VCM(0.9), .VCMI(0.5),
@@ -50,19 +53,27 @@ module logic_tb;
     logic counting_unknowns = 1'b0;
     integer unknown_bits = 0;
 
-    function automatic integer unknowns(input logic [36:0] bits);
+    function automatic integer unknowns(input logic [48:0] bits);
         return $countbits(bits, 1'bx, 1'bz);
     endfunction
 
     always @(negedge clk)
         if (counting_unknowns)
-            unknown_bits += unknowns({en, rst_int, cal, dith, ready, k, dout});
+            unknown_bits += unknowns({en, rst_int, cal, dith, ready, k, offset, dout});
 
     // clock index and the inputs that each rising edge takes
     integer cycle = 0;
     logic y1_taken [0:3];
     logic y2_taken [0:3];
     logic signed [11:0] k_taken [0:3];
+    logic signed [11:0] offset_taken;
+    logic ready_taken;
+
+    // offset estimate recomputed here: Yc as dout takes it, weighted by a triangle over the
+    // last half of cal
+    integer cal_edges = 0;
+    integer weight, y_taken;
+    longint weighted = 0, offset_reference;
 
     always @(posedge clk) begin
         cycle++;
@@ -74,6 +85,29 @@ module logic_tb;
         y1_taken[0] = y1;
         y2_taken[0] = y2;
         k_taken[0] = k;
+        offset_taken = offset;
+        ready_taken = ready;
+
+        if (!en) begin
+            cal_edges = 0;
+            weighted = 0;
+        end else if (cal) begin
+            if (cal_edges >= WINDOW_START) begin
+                weight = cal_edges - WINDOW_START;
+                if (weight >= WINDOW_START / 2)
+                    weight = CAL_LIMIT - cal_edges;
+                y_taken = level(y1_taken[2]) + level(y2_taken[1]) - level(y2_taken[2])
+                          + (y2_taken[3] ? k_taken[0] : -k_taken[0]);
+                weighted += longint'(weight) * y_taken;
+            end
+            if (cal_edges == CAL_LIMIT - 1) begin
+                offset_reference = (weighted + 2 ** 21) >>> 22;
+                offset_reference -= dut.CAL_INPUT;
+                if (offset_reference > WORD_MAX) offset_reference = WORD_MAX;
+                if (offset_reference < WORD_MIN) offset_reference = WORD_MIN;
+            end
+            cal_edges++;
+        end
     end
 
     // wake-up sequence, read between edges
@@ -81,7 +115,7 @@ module logic_tb;
     integer wake_cycle = -1, en_rise = -1, rst_fall = -1, cal_rise = -1, cal_fall = -1;
     integer ready_rise = -1;
     integer dither_high = 0, dither_clocks = 0;
-    logic signed [11:0] k_final;
+    logic signed [11:0] k_final, offset_final;
     logic en_before = 1'b0, rst_before = 1'b1, cal_before = 1'b0, ready_before = 1'b0;
 
     always @(negedge clk) if (awake) begin
@@ -109,6 +143,7 @@ module logic_tb;
         if (ready && !ready_before) begin
             ready_rise = cycle;
             k_final = k;
+            offset_final = offset;
             if (cal_fall < 0 || cal)
                 fail("ready rose before cal fell");
         end
@@ -124,6 +159,10 @@ module logic_tb;
             fail("dith high outside cal");
         if (ready && k !== k_final)
             fail("k moved after ready");
+        if (ready && offset !== offset_final)
+            fail("offset moved after ready");
+        if (!ready && offset !== 12'sd0)
+            fail("offset away from 0 before ready");
 
         en_before = en;
         rst_before = rst_int;
@@ -145,6 +184,8 @@ module logic_tb;
 
         y_sum = level(y1_taken[2]) + level(y2_taken[1]) - level(y2_taken[2]);
         y_corrected = y_sum + (y2_taken[3] ? k_taken[0] : -k_taken[0]);
+        if (ready_taken && !bypass)
+            y_corrected -= offset_taken;
         dout_checked++;
         if (bypass) begin
             if (dout !== y_sum) begin
@@ -166,7 +207,7 @@ module logic_tb;
     endtask
 
     initial begin
-        real k_fs, tolerance;
+        real k_fs, tolerance, offset_expected;
 
         if (!$value$plusargs("mu=%f", mu))
             $fatal(1, "plusarg mu missing");
@@ -219,6 +260,21 @@ module logic_tb;
         if (bypass_misses > 0)
             fail($sformatf("dout differs from Y or k is not 0 on %0d clocks in bypass", bypass_misses));
 
+        // offset: the arithmetic exactly, and the loop input less the nominal imbalance within
+        // 0.3 mV, clamped to the word as the logic clamps it
+        offset_expected = modulator.offset1 + modulator.cal_input - dut.CAL_INPUT / 65536.0;
+        if (offset_expected > WORD_MAX / 65536.0) offset_expected = WORD_MAX / 65536.0;
+        if (offset_expected < WORD_MIN / 65536.0) offset_expected = WORD_MIN / 65536.0;
+        if (bypass) begin
+            if (offset_final !== 12'sd0)
+                fail($sformatf("offset %0d in bypass", offset_final));
+        end else begin
+            if (offset_final !== offset_reference)
+                fail($sformatf("offset %0d against %0d recomputed", offset_final, offset_reference));
+            if (offset_final / 65536.0 - offset_expected > 3.75e-4 || offset_expected - offset_final / 65536.0 > 3.75e-4)
+                fail($sformatf("offset %.6f FS against %.6f FS", offset_final / 65536.0, offset_expected));
+        end
+
         // clock stopped low, then wake falls: en must clear without a clock
         awake = 1'b0;
         @(negedge clk);
@@ -227,7 +283,7 @@ module logic_tb;
         #20;
         if (en !== 1'b0)
             fail("en still high with clk stopped and wake low");
-        if (unknowns({en, rst_int, cal, dith, ready, k, dout}) != 0)
+        if (unknowns({en, rst_int, cal, dith, ready, k, offset, dout}) != 0)
             fail("unknown outputs with clk stopped");
         #1000;
         if (en !== 1'b0)
@@ -248,6 +304,8 @@ module logic_tb;
         $display("cal_clocks = %0d", cal_fall - cal_rise);
         $display("k_lsb = %0d", k_final);
         $display("k_fs = %.6e", k_fs);
+        $display("offset_lsb = %0d", offset_final);
+        $display("offset_expected_fs = %.6e", offset_expected);
         $display("landed = %0d", (k_fs - mu <= tolerance && mu - k_fs <= tolerance) ? 1 : 0);
         $display("sequence_failures = %0d", failures);
         $display("reset_unknowns = %0d", unknown_bits);

@@ -53,8 +53,20 @@ proc dither {} {
     return {1 -1 -1 1 1 -1 1 -1 -1 -1 1 1 -1 1 1 1 -1 -1 1 -1 1 1 -1 -1}
 }
 
-proc cal {path} {
-    return [cal_figures $path 1 64 0.5]
+proc cal {path {constant 0.0055695}} {
+    return [cal_figures $path 1 64 0.5 $constant]
+}
+
+proc write_logic {name lines} {
+    set path [scratch_file $name]
+    set fh [open $path w]
+    puts $fh "module gleak_digital ();"
+    foreach line $lines {
+        puts $fh "    $line"
+    }
+    puts $fh "endmodule"
+    close $fh
+    return $path
 }
 
 proc test_input_at_the_capacitor_ratio {} {
@@ -154,4 +166,49 @@ proc test_old_record_fails {} {
 proc test_missing_capacitor_fails {} {
     set path [write_cal [scratch_file cal_nocap.dat] clocks 66 signs [dither] ccal 0.0]
     fails {cal $path} "the CAL capacitor is 0* F" "a zero CAL capacitor"
+}
+
+proc test_constant_from_the_logic {} {
+    set path [write_logic cal_logic.sv {
+        "localparam int CAL_CLOCKS = 8192;"
+        "// CAL_INPUT = 512 before the ratio was redrawn"
+        "localparam int CAL_INPUT = 365;"
+        "localparam int CAL_INPUT_MARGIN = 9;"
+    }]
+    near [cal_constant $path] 0.00556946 1e-8 "C0"
+}
+
+proc test_input_against_the_constant {} {
+    set path [write_cal [scratch_file cal_constant.dat] clocks 66 signs [dither] drive 0.0060]
+    set f [cal $path [cal_constant [write_logic cal_low.sv {"localparam int CAL_INPUT = 300;"}]]]
+    near [dict get $f cal_constant_fs] 0.00457764 1e-8 "C0"
+    near [dict get $f cal_constant_error_fs] 0.00142236 1e-6 "input less C0"
+    set f [cal $path [cal_constant [write_logic cal_high.sv {"localparam int CAL_INPUT = 600;"}]]]
+    near [dict get $f cal_constant_error_fs] -0.00315527 1e-6 "input less C0"
+}
+
+proc test_project_constant_is_read {} {
+    set constant [cal_constant rtl/gleak_digital.sv]
+    if {$constant < 0.003 || $constant > 0.009} {
+        error "C0 of the RTL is $constant FS"
+    }
+}
+
+proc test_missing_constant_fails {} {
+    set path [write_logic cal_none.sv {"localparam int CAL_CLOCKS = 8192;" "// localparam int CAL_INPUT = 365;"}]
+    fails {cal_constant $path} "CAL_INPUT is defined 0 times*" "a logic source without C0"
+}
+
+proc test_constant_given_twice_fails {} {
+    set path [write_logic cal_twice.sv {"localparam int CAL_INPUT = 365;" "localparam int CAL_INPUT = 366;"}]
+    fails {cal_constant $path} "CAL_INPUT is defined 2 times*" "C0 given twice"
+}
+
+proc test_garbled_constant_fails {} {
+    set path [write_logic cal_garbled_logic.sv {"localparam int CAL_INPUT = 3x65;"}]
+    fails {cal_constant $path} "CAL_INPUT is not an integer: 3x65" "a garbled C0"
+}
+
+proc test_missing_logic_fails {} {
+    fails {cal_constant [scratch_file no_logic.sv]} "no logic source*" "a missing logic source"
 }

@@ -3,12 +3,13 @@ source tb/logic.tcl
 
 # a vvp log as the testbench writes it, with lines replaced or dropped by pattern
 proc write_log {name args} {
-    array set opt {mu 0.004 seed 3 k_fs 3.692627e-03 landed 1 failures 0 unknowns 0 drop {} extra {}}
+    array set opt {mu 0.004 seed 3 k_fs 3.692627e-03 offset_lsb 2 landed 1 failures 0 unknowns 0 drop {} extra {}}
     array set opt $args
     set lines [list \
         "gleak_model: a1 0.50000 ga1 0.50000 leak1 0.004 to 0.004 offset1 0.0000 cal_input 0.0056" \
         "mu = $opt(mu)" "seed = $opt(seed)" "bypass = 0" "idle_clocks = 1906" "cal_clocks = 8192" \
-        "k_lsb = 242" "k_fs = $opt(k_fs)" "landed = $opt(landed)" \
+        "k_lsb = 242" "k_fs = $opt(k_fs)" "offset_lsb = $opt(offset_lsb)" "offset_expected_fs = 3.05e-05" \
+        "landed = $opt(landed)" \
         "sequence_failures = $opt(failures)" "reset_unknowns = $opt(unknowns)" {*}$opt(extra) \
         "end of run" {tb/logic_tb.sv:255: $finish called at 1925776320 (1ps)}]
     set kept {}
@@ -35,6 +36,11 @@ proc test_log_fields {} {
     near [dict get $run sequence_failures] 2 0 sequence_failures
     near [dict get $run reset_unknowns] 5 0 reset_unknowns
     near [dict get $run cal_clocks] 8192 0 cal_clocks
+    set run [logic::read_log [write_log offset.log offset_lsb -37]]
+    near [dict get $run offset_lsb] -37 0 offset_lsb
+    near [dict get $run offset_expected_fs] 3.05e-5 1e-12 offset_expected_fs
+    fails {logic::read_log [write_log offset_fraction.log offset_lsb 2.5]} "*offset_lsb is not an integer" \
+        "a fractional offset word"
 }
 
 proc test_missing_log_fails {} {

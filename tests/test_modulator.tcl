@@ -146,11 +146,13 @@ proc test_differences {} {
 proc test_corrected_error {} {
     set clean [figures [write_loop [scratch_file corrected0.dat] x 0.3]]
     set shifted [figures [write_loop [scratch_file corrected1.dat] x 0.3 u_offset 0.02]]
-    near [corrected_error $clean 0.5 0.25 0.0] 0.0 1e-4 "uncorrected error of an ideal loop"
-    set moved [expr {[corrected_error $shifted 0.5 0.25 0.5] - [corrected_error $clean 0.5 0.25 0.5]}]
+    near [corrected_error $clean 0.5 0.25 0.0 0.0] 0.0 1e-4 "uncorrected error of an ideal loop"
+    set moved [expr {[corrected_error $shifted 0.5 0.25 0.5 0.0] - [corrected_error $clean 0.5 0.25 0.5 0.0]}]
     near $moved 0.01 1e-4 "corrected error moved by k times the stage-2 offset"
-    set moved [expr {[corrected_error $shifted 0.5 0.25 -0.5] - [corrected_error $clean 0.5 0.25 -0.5]}]
+    set moved [expr {[corrected_error $shifted 0.5 0.25 -0.5 0.0] - [corrected_error $clean 0.5 0.25 -0.5 0.0]}]
     near $moved -0.01 1e-4 "corrected error with k negative"
+    near [corrected_error $clean 0.5 0.25 0.0 0.004] -0.004 1e-4 "an offset estimate taken out"
+    near [corrected_error $clean 0.5 0.25 0.0 -0.004] 0.004 1e-4 "a negative offset estimate taken out"
 }
 
 proc test_agreement {} {
@@ -161,9 +163,36 @@ proc test_agreement {} {
     fails {agreement 12x 128 256} "*out of 0 to 256" "a garbled count"
 }
 
-proc test_model_leak_follows_v1 {} {
-    set parameters [dict create leak1 0.002 leak1_edge 0.004]
-    near [model_leak $parameters {0.625 -0.625}] 0.004 1e-12 "leak at the swing's edge"
-    near [model_leak $parameters {0.0 0.0}] 0.002 1e-12 "leak at the centre"
-    near [model_leak $parameters {0.3125 -0.3125}] 0.0025 1e-12 "leak at half the edge"
+# the model's leak through the same fit as the transistors': a flat leak comes back
+# exactly, a curved one as the fit of states made with it, and swapping centre and
+# edge moves it (the states reach 0.75 FS)
+proc test_model_leak_replays_the_fit {} {
+    set f [figures [write_loop [scratch_file model_leak.dat] x 0.5 p 0.99 ga1 0.49]]
+    set v1 [dict get $f v1]
+    set x [dict get $f x]
+    set y1 [dict get $f y1]
+    near [model_leak [dict create leak1 0.01 leak1_edge 0.01 ga1 0.49] $v1 $x $y1] 0.01 1e-9 "flat leak"
+    near [model_leak [dict create leak1 0.005 leak1_edge 0.005 ga1 0.49] $v1 $x $y1] 0.005 1e-9 "half the flat leak"
+
+    set curved [dict create leak1 0.002 leak1_edge 0.006 ga1 0.5]
+    set states [params::stage1_states [lindex $v1 0] $y1 $x 0.002 0.006 0.5 0.0]
+    lassign [measure::fit_leak $states $x $y1] pole
+    set leak [model_leak $curved $v1 $x $y1]
+    near $leak [expr {1.0 - $pole}] 1e-12 "curved leak"
+    if {$leak <= 0.002 || $leak >= 0.002 + 0.004 * (0.8 / 0.625) ** 2} {
+        error "curved leak $leak outside its range over 0.8 FS"
+    }
+    set swapped [model_leak [dict create leak1 0.006 leak1_edge 0.002 ga1 0.5] $v1 $x $y1]
+    if {abs($swapped - $leak) < 1e-4} {
+        error "swapping centre and edge left the leak at $swapped"
+    }
+}
+
+proc test_model_leak_rejects {} {
+    set f [figures [write_loop [scratch_file model_leak_bad.dat] x 0.5 p 0.99 ga1 0.49]]
+    set v1 [dict get $f v1]
+    set x [dict get $f x]
+    set y1 [dict get $f y1]
+    fails {model_leak [dict create leak1 0.01 ga1 0.49] $v1 $x $y1} "*leak1_edge*" "parameters without leak1_edge"
+    fails {model_leak [dict create leak1 0.01 leak1_edge 0.01 ga1 0.49] $v1 [lrange $x 1 end] $y1} "*one input a decision" "a short input record"
 }

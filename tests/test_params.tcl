@@ -28,6 +28,25 @@ proc test_reader_eight_units {} {
     near $shunt 20e-15 1e-20 "stage-2 summing-node shunt"
 }
 
+# plain capacitors on tp count as the top plates' own, in their cell only
+proc test_reader_top_plate {} {
+    set fh [open tests/cases/params_cf1_8_units.spice r]
+    set text [read $fh]
+    close $fh
+    near [dict get [params::read_capacitors tests/cases/params_cf1_8_units.spice] top_plate gleak_integ1] 0.0 1e-20 "top plate without its capacitors"
+    set first [string last ".ends" $text [string first ".subckt gleak_integ2" $text]]
+    set second [string last ".ends" $text]
+    set text "[string range $text 0 $first-1]Ctp1 tp VSS 60f\nCtp2 VCMI tp 6f\n[string range $text $first $second-1]Ctp3 tp VSS 25f\n[string range $text $second end]"
+    set path [scratch_file params_top_plate.spice]
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+    set capacitors [params::read_capacitors $path]
+    near [dict get $capacitors top_plate gleak_integ1] 66e-15 1e-20 "stage-1 top plate"
+    near [dict get $capacitors top_plate gleak_integ2] 25e-15 1e-20 "stage-2 top plate"
+    near [llength [params::unit_sizes $capacitors]] 2 0 "unit sizes beside the top plates"
+}
+
 proc test_reader_four_units {} {
     set farads [role_farads tests/cases/params_cf1_4_units.spice]
     near [expr {[dict get $farads Cs1] / [dict get $farads Cf1]}] 1.0 1e-12 "a1 with Cf1 of four units"
@@ -84,6 +103,66 @@ proc test_leak {} {
     near [params::leak 300 1e-12 2e-12 0.2e-12] [expr {0.5 / 301.6}] 1e-12 "leak"
     near [params::leak 600 1e-12 2e-12 0.0] [expr {0.5 / 601.5}] 1e-12 "leak at twice the gain"
     fails {params::leak 0.5 1e-12 2e-12 0.0} "leak of gain*" "a gain below one"
+}
+
+# a walk whose secant gain is 300, 250 and 200 at 0.2, 0.4 and 0.6 V, with 1 mV of offset
+proc walk_states {} {
+    set v1 {0 0.6 0.4 0.2 0 -0.2 -0.4 -0.6 0}
+    set gains [dict create 0.0 300.0 0.2 300.0 0.4 250.0 0.6 200.0]
+    set vs {}
+    foreach level $v1 {
+        set key [format %.1f [expr {abs($level)}]]
+        lappend vs [expr {1e-3 - $level / [dict get $gains $key]}]
+    }
+    return [list $v1 $vs]
+}
+
+proc test_walk_leaks {} {
+    lassign [walk_states] v1 vs
+    lassign [params::walk_leaks $v1 $vs 0.8 1.15e-12 2.1e-12 0.1e-12] levels leaks
+    foreach level $levels wanted {0.25 0.5 0.75} {
+        near $level $wanted 1e-12 "walk level"
+    }
+    foreach leak $leaks gain {300 250 200} {
+        near $leak [params::leak $gain 1.15e-12 2.1e-12 0.1e-12] 1e-12 "leak at gain $gain"
+    }
+    fails {params::walk_leaks [lrange $v1 0 7] [lrange $vs 0 7] 0.8 1e-12 2e-12 0} "*nine states*" "a short walk"
+    set reversed {}
+    foreach state $vs {
+        lappend reversed [expr {-$state}]
+    }
+    fails {params::walk_leaks $v1 $reversed 0.8 1e-12 2e-12 0} "chord gain of*" "a summing node of the wrong sign"
+}
+
+# 0.002 + 0.001 (v / 0.625)^2, levels in either order
+proc test_leak_shape {} {
+    set levels {0.25 0.5 0.75}
+    set leaks {}
+    foreach level $levels {
+        lappend leaks [expr {0.002 + 0.001 * ($level / 0.625) ** 2}]
+    }
+    lassign [params::leak_shape $levels $leaks] centre edge
+    near $centre 0.002 1e-12 "leak at the centre"
+    near $edge 0.003 1e-12 "leak at the edge"
+    lassign [params::leak_shape [lreverse $levels] [lreverse $leaks]] centre edge
+    near $centre 0.002 1e-12 "leak at the centre, reversed"
+    near $edge 0.003 1e-12 "leak at the edge, reversed"
+    fails {params::leak_shape {0.5} {0.002}} "leak shape needs*" "a single level"
+    fails {params::leak_shape {0.5 0.5} {0.002 0.003}} "fit is singular*" "two equal levels"
+}
+
+# the model's equation: a flat leak matches loop_states, the edge leak applies at 0.625 FS
+proc test_stage1_states {} {
+    set decisions {-1 1 1 1 1 1 1 -1}
+    set inputs [lrepeat 8 0.5]
+    set states [params::stage1_states 0.0 $decisions $inputs 0.002 0.002 0.497 0.0012]
+    set wanted [loop_states 0.998 0.497 0.0012 0.5 $decisions]
+    foreach state $states value $wanted {
+        near $state $value 1e-12 "stage-1 state"
+    }
+    set step [params::stage1_states 0.625 {1} {1.0} 0.002 0.006 0.5 0.0]
+    near [lindex $step 1] [expr {0.994 * 0.625}] 1e-12 "a step from the edge"
+    fails {params::stage1_states 0.0 $decisions [lrange $inputs 0 6] 0.002 0.002 0.5 0} "*one input a decision" "a missing input"
 }
 
 proc loop_states {pole gain offset input decisions} {

@@ -51,18 +51,26 @@ proc test_spectrum_of_a_known_tone {} {
     near $level -12.04 0.02 "second tone level"
 }
 
-# noise of rms 0.01 FS spread evenly to fs/2 puts 1e-4 (500 / 32768) FS^2 in the
-# 500 noise bins of the band, against 0.125 of a 0.5 FS tone: 49.13 dB
+# noise of rms 0.01 FS spread evenly to fs/2 puts 1e-4 (505 / 32768) FS^2 in the
+# 505 noise bins of the band, against 0.125 of a 0.5 FS tone: 49.07 dB. The cal bench's
+# measure takes the tone at bin 127 (9.92 kHz).
 proc test_sndr_of_a_known_tone {} {
-    set result [plots::sndr [plots::read_record [write_dout noisy.txt 0.5 128 0.01] dout]]
-    near [dict get $result sndr_db] 49.13 0.5 "SNDR"
+    set result [plots::sndr [plots::read_record [write_dout noisy.txt 0.5 127 0.01] dout]]
+    near [dict get $result sndr_db] 49.07 0.5 "SNDR"
     near [dict get $result amplitude_dbfs] -6.02 0.05 "amplitude"
-    near [dict get $result frequency] 10000 1e-6 "frequency"
+    near [dict get $result frequency] 9921.875 1e-6 "frequency"
+}
+
+proc test_sndr_is_the_benchs {} {
+    set samples [tone 0.5 127 0.01]
+    set scaled [lmap sample $samples {expr {$sample / 65536.0}}]
+    near [dict get [plots::sndr $samples] sndr_db] [spectrum::sndr $scaled 127 512] 1e-9 \
+        "the plot's SNDR against the cal bench's"
 }
 
 proc test_sweep_sorted_by_amplitude {} {
-    set low [write_dout sweep_low.txt 0.125 128 0.01]
-    set high [write_dout sweep_high.txt 0.5 128 0.01]
+    set low [write_dout sweep_low.txt 0.125 127 0.01]
+    set high [write_dout sweep_high.txt 0.5 127 0.01]
     set out [scratch_file sweep.dat]
     plots::main [list sndr $out $high $low]
     set fh [open $out]
@@ -72,9 +80,9 @@ proc test_sweep_sorted_by_amplitude {} {
         error "sweep file reads '[join $lines |]'"
     }
     near [lindex $lines 1 0] -18.06 0.05 "first amplitude"
-    near [lindex $lines 1 1] 37.09 0.5 "SNDR 12 dB lower"
+    near [lindex $lines 1 1] 37.03 0.5 "SNDR 12 dB lower"
     near [lindex $lines 2 0] -6.02 0.05 "second amplitude"
-    near [lindex $lines 2 1] 49.13 0.5 "SNDR at the second amplitude"
+    near [lindex $lines 2 1] 49.07 0.5 "SNDR at the second amplitude"
 }
 
 proc test_k_trace {} {
@@ -97,9 +105,12 @@ proc test_bad_records_fail {} {
     fails {plots::read_record $path dout} "*line 65537: '12x' is not an integer" "a garbled line"
 }
 
-proc test_tone_at_band_edge_fails {} {
-    fails {plots::sndr [tone 0.5 31 0.01 4096]} "*too near the band edges" \
-        "a tone at the edge of the band"
+proc test_tone_off_its_bin {} {
+    set value [dict get [plots::sndr [tone 0.5 31 0.01]] sndr_db]
+    if {$value > 0} {
+        error "a tone away from the bench's bin still gave $value dB"
+    }
+    fails {plots::sndr [tone 0.5 127 0.01 512]} "*do not fit a record of 512" "a record too short for the band"
 }
 
 proc is_png {path} {

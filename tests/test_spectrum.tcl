@@ -61,3 +61,10 @@ proc test_garbled_record {} {
     fails {spectrum::read_samples $path 1.0} "*line 2: not a number*" "a garbled record"
     fails {spectrum::read_samples [scratch_file no_such_record.txt] 1.0} "no record*" "a missing record"
 }
+
+proc test_amplitude {} {
+    near [dict get [spectrum::measure [tone_record 0.5 31 0.001] 31 128] amplitude_dbfs] -6.02 0.05 \
+        "a tone of amplitude 0.5"
+    near [dict get [spectrum::measure [tone_record 0.25 31 0.001] 31 128] amplitude_dbfs] -12.04 0.05 \
+        "a tone of amplitude 0.25"
+}

@@ -95,10 +95,13 @@ proc model_run::printed {text} {
     return $figures
 }
 
-# compile once a folder, then run with the folder's parameters and the fixed seed
-proc model_run::vvp {root folder bench arguments {parameters gleak.params}} {
+# compile once a folder, then run with the folder's parameters and a fixed seed
+proc model_run::vvp {root folder bench arguments {parameters gleak.params} {run_seed ""}} {
     variable sources
     variable seed
+    if {$run_seed eq ""} {
+        set run_seed $seed
+    }
     if {![dict exists $sources $bench]} {
         error "no Icarus bench $bench"
     }
@@ -113,7 +116,7 @@ proc model_run::vvp {root folder bench arguments {parameters gleak.params}} {
         }
     }
     set path [file join $folder $parameters]
-    if {[catch {exec vvp -n $image +gleak_params=$path +gleak_seed=$seed {*}$arguments 2>@1} output]} {
+    if {[catch {exec vvp -n $image +gleak_params=$path +gleak_seed=$run_seed {*}$arguments 2>@1} output]} {
         error "vvp $bench failed: [string range $output 0 400]"
     }
     set fh [open [file join $folder $bench.log] a]

@@ -2,7 +2,13 @@
 
 package require math::fourier
 
-namespace eval spectrum {}
+namespace eval spectrum {
+    # the test tone of the cal bench and the plots: -6 dBFS near 10 kHz, coherent in 2^16
+    # clocks, with the 40 kHz band at bin 512
+    variable tone_clocks 65536
+    variable tone_bin 127
+    variable band_bin 512
+}
 
 # one integer or real a line
 proc spectrum::read_samples {path scale} {
@@ -25,9 +31,9 @@ proc spectrum::read_samples {path scale} {
     return $samples
 }
 
-# SNDR in dB over bins 3 to band, the tone at bin with two bins either side.
-# Bins 0 to 2 hold the window's image of DC.
-proc spectrum::sndr {samples bin band} {
+# SNDR in dB over bins 3 to band, the tone at bin with two bins either side, and the tone's
+# amplitude in dBFS (a sine of amplitude 1 reads 0). Bins 0 to 2 hold the window's image of DC.
+proc spectrum::measure {samples bin band} {
     set count [llength $samples]
     if {$count < 64 || ($count & ($count - 1)) != 0} {
         error "record of $count samples, expected a power of 2 from 64"
@@ -37,10 +43,13 @@ proc spectrum::sndr {samples bin band} {
     }
 
     set windowed {}
+    set energy 0.0
     set index 0
     set pi [expr {acos(-1)}]
     foreach value $samples {
-        lappend windowed [expr {$value * 0.5 * (1 - cos(2 * $pi * $index / $count))}]
+        set weight [expr {0.5 * (1 - cos(2 * $pi * $index / $count))}]
+        lappend windowed [expr {$value * $weight}]
+        set energy [expr {$energy + $weight * $weight}]
         incr index
     }
     set spectrum [::math::fourier::dft $windowed]
@@ -59,5 +68,11 @@ proc spectrum::sndr {samples bin band} {
     if {$noise <= 0 || $signal <= 0} {
         error "no noise or no signal in band"
     }
-    return [expr {10 * log10($signal / $noise)}]
+    set amplitude_square [expr {4 * $signal / ($count * $energy)}]
+    return [dict create sndr_db [expr {10 * log10($signal / $noise)}] \
+        amplitude_dbfs [expr {10 * log10($amplitude_square)}]]
+}
+
+proc spectrum::sndr {samples bin band} {
+    return [dict get [measure $samples $bin $band] sndr_db]
 }

@@ -55,9 +55,15 @@ whose figures come from the logs of the stock OpenROAD flow.
      - logic
    * - cal_zero_input
      - cal at the four corners, then Icarus runs of the model and the RTL outside the project
+   * - cal_dead_zone
+     - Icarus runs of tb/cal_tb.sv with the model and the RTL on the cal bench's parameter files,
+       the loop input swept, then cal at the four corners and logic
    * - noise_operating_point
      - model, the noise1 deck on the extracted core
    * - modulator_reltol
      - modulator, in CI
+   * - model_leak_ss_edge
+     - modulator at the four corners and three inputs, refitted offline on the runs' own stage1
+       logs and waveforms
    * - flow_pin_access_time
      - flow, through flow/run.tcl

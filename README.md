@@ -9,7 +9,9 @@ The stage-1 OTA is a cheap single-stage folded cascode, so first-stage quantizat
 past the digital cancellation filter by about a1/A1. The leak moves with corner and temperature.
 At every wake-up the converter holds its input at common mode, injects a pseudo-random dither at
 the stage-1 comparator so that the first-stage error can be observed, and finds a correction
-coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2.
+coefficient k by sign-sign LMS. The corrected output is Yc = Y + k z^-m Y2. The same calibration
+measures the input-referred offset from the mean of Yc, less the known CAL imbalance, and the
+logic takes it out of its output once the calibration is done.
 
 ## Block diagram
 
@@ -141,9 +143,9 @@ the specification that is not built yet.
 | `make model CORNER=ss` | the model's parameters from block runs at one corner, printed with their sources (doc/model.rst) |
 | `make record` | copies the spec table of the last `signoff run signoff/gleak.toml` into doc/record, with the commit whose files made it |
 | `make datasheet` | builds doc/datasheet.rst from doc/record, the pending list and the port tables |
-| `make cal CORNER=ss` | the calibration and the -6 dBFS tone test on the model with gleak_digital, parameters from block runs at one corner (doc/calibration.rst) |
+| `make cal CORNER=ss` | the calibration on the model with gleak_digital over a sweep of the loop input during CAL and ten seeds a case, the offset left after wake-up, and the -6 dBFS tone with and without the correction, parameters and the OTA's offset spread from block runs at one corner (doc/calibration.rst) |
 | `make flow` | the stock OpenROAD flow of gleak_digital on sky130hd, with its violation and slack figures (doc/flow.rst) |
-| `make plots` | the cal bench at ss, then the k trace and the tone at twelve levels on its parameters, drawn into doc/plots with gnuplot |
+| `make plots` | the cal bench at ss, then the k trace and the tone at twelve levels on its parameters, drawn into doc/plots with gnuplot; the -6 dBFS point must equal the bench's own figure |
 | `make crossings` | the block benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make pictures` | redraws doc/gleak_integ1_schematic.png (needs rsvg-convert and ImageMagick) |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
