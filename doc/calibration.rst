@@ -4,59 +4,86 @@ Calibration on the model
 The wake-up calibration and the tone test run on ``gleak_model`` with ``gleak_digital`` in
 Icarus, because 8192 clocks of calibration and a 2^16-point spectrum are far beyond a transistor
 run. The cal bench (``benches/cal.tcl``, a command bench at every corner) first makes the model's
-parameters from block runs at that corner (``params::make``, doc/model.rst), with gleak_integ1
-and gleak_bias extracted, and then runs ``tb/cal_tb.sv`` ten times on them. The testbench holds
-wake low with the input away from common mode, raises it, waits for ready, prints k, the model's
-leak over the calibration clocks (mu, weighted by v1 squared, and its plain mean) and the largest
-v1 and v2 while CAL was high, and can then apply a tone and write dout on every clock.
+parameters from block runs at that corner (``params::make``, doc/model.rst) and measures the
+stage-1 OTA's offset spread over 30 fixed-seed mismatch samples (``offset_sigma::measure``), with
+gleak_integ1 and gleak_bias extracted. It then runs ``tb/cal_tb.sv`` about 450 times on them. The
+testbench holds wake low with the input away from common mode, raises it after a number of idle
+clocks, waits for ready, and prints k, the offset estimate, the model's leak over the calibration
+clocks (mu, weighted by v1 squared, and its plain mean) and the largest v1 and v2 while CAL was
+high. It can then hold the input at zero and print the mean of dout in a triangular window over
+4096 clocks, which is the offset left after wake-up, or apply a tone and write dout on every clock.
+
+Cases
+-----
+
+The loop input during CAL is the CAL imbalance c0 (cal_input of the parameter file) plus the
+OTA's input-referred offset. Each case sets the offset so that the loop input takes one value.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Input at wake-up
-     - OTA offset
-     - Figures
-   * - tone, corrected
-     - +0.5 FS
-     - from the block run
-     - cal_clocks, k, mu, sndr_db, k_error_wake_pos
-   * - tone, bypass
-     - +0.5 FS
-     - from the block run
-     - sndr_bypass_db, lift_db (the difference)
-   * - wake_neg
-     - -0.5 FS
-     - from the block run
-     - k_error_wake_neg
-   * - offset_zero, offset_p1mv, offset_m1mv, offset_p3mv, offset_m3mv
-     - +0.5 FS
-     - 0, +-1 mV and +-3 mV
-     - k_error_offset_zero, k_error_offset_p1mv, k_error_offset_m1mv, k_error_offset_p3mv,
-       k_error_offset_m3mv
-   * - offset_pos, offset_neg
-     - +0.5 FS
-     - +-3 sigma (+-13.6 mV)
-     - k_error_offset_pos, k_error_offset_neg
+   * - Case
+     - Loop input during CAL
+   * - own
+     - c0 plus the offset from the stage1 deck, the part without mismatch
+   * - offset_zero, offset_pos, offset_neg
+     - c0, and c0 plus and minus 3 sigma of the measured offset spread
+   * - sweep
+     - every 0.25 mV within 2 mV of zero, then 2.5, 3, 4, 5 and 6 mV, every 3 mV from 9 mV, and
+       3 sigma + c0 itself, of both signs (33 to 37 points at the four corners)
+
+Every case runs with seeds 1 to 10. A seed sets the model's noise and the idle clocks between
+reset and wake, drawn as the logic bench draws them, which moves the dither sequence. The wake-up
+input is +0.5 FS throughout, because the model holds v1 at zero under RST and selects the CAL
+imbalance, so the input at wake-up cannot reach the calibration. On transistors the wake-up at
+both -0.5 and +0.5 FS is the cal_dither bench.
 
 The tone is -6 dBFS (0.5 FS peak) at bin 127 of 2^16 clocks (9.92 kHz), coherent, after 64
-clocks of settling. ``benches/lib/spectrum.tcl`` windows the record with a Hann window, takes
-its transform with tcllib's ``math::fourier::dft`` and sums the 40 kHz band (bins 3 to 512). The
-tone is bins 125 to 129 and the rest is noise and distortion. Both tone runs use the same noise
-seed, so the bypass run sees the same loop and the lift is the correction alone.
+clocks of settling. ``benches/lib/spectrum.tcl`` windows the record with a Hann window, takes its
+transform with tcllib's ``math::fourier::dft`` and sums the 40 kHz band (bins 3 to 512). The tone
+is bins 125 to 129 and the rest is noise and distortion. The tone runs at the own case with every
+seed, with and without bypass, at the two sweep points whose k lands worst, with every seed, and
+on a coarser grid (every 0.5 mV within 2 mV and both ends of the sweep) with seeds 1 and 2. Each
+bypass run uses the seed of its corrected run, so the lift is the correction alone.
 
-Each k figure is abs(k - mu) / max(0.25 mu, 8e-4), so 1 is the bound. The 3 sigma offset is
-that of the OTA's 30-sample mismatch run on the extracted core at ff (4.54 mV sigma), and it
-replaces the parameter file's offset1. The wake-up input does not reach v1 in the model, since
-RST holds both integrators at zero and CAL selects the known imbalance, so k_error_wake_neg
-equals k_error_wake_pos. On transistors the same sequence is the cal_dither bench.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken over
+     - Row
+   * - sndr_db
+     - the worst of every tone run
+     - sndr, sndr_stretch
+   * - lift_db
+     - the worst seed of the own case, corrected less bypass
+     - cal_lift
+   * - k_landed_share
+     - every calibration, the share whose abs(k - mu) is within max(0.25 mu, 8e-4)
+     - cal_k_share (own row, at least 0.9)
+   * - offset_residual_mv
+     - every calibration, the largest offset left after wake-up
+     - cal_offset_residual (own row, +-1 mV)
+   * - k_error_worst
+     - every calibration, abs(k - mu) over its bound, printed with its loop input and seed
+     - printed
+   * - v1_peak_fs, v2_peak_fs
+     - every calibration
+     - cal_v1_peak, cal_v2_peak
+   * - cal_clocks
+     - every calibration
+     - cal_time
+
+The run folder keeps cases.txt, a line a case with its worst k ratio, the seeds that landed and
+its largest offset left.
 
 Results
 -------
 
-Figures from the CI run of 8c4b5dc, and the same to the printed digits from ``signoff sim
-signoff/gleak.toml cal --corner tt,ss,ss_cold,ff -j 4`` before it, on the model with parameters
-from gleak_integ1 and gleak_bias extracted and gleak_integ2 and gleak_comp from their schematics:
+Figures from ``signoff sim signoff/gleak.toml cal --corner C -j 1`` at each corner on commit
+4957831 (rtl/gleak_digital.sv there differs from the signed-off one in one comment), on the model
+with parameters from gleak_integ1 and gleak_bias extracted and gleak_integ2 and gleak_comp from
+their schematics:
 
 .. list-table::
    :header-rows: 1
@@ -66,100 +93,27 @@ from gleak_integ1 and gleak_bias extracted and gleak_integ2 and gleak_comp from 
      - ss
      - ss_cold
      - ff
-   * - SNDR after calibration (sndr_db)
-     - 72.83 dB
-     - 72.69 dB
-     - 72.48 dB
-     - 71.86 dB
-   * - SNDR with bypass
-     - 70.66 dB
-     - 67.68 dB
-     - 69.81 dB
-     - 67.25 dB
-   * - Lift (lift_db)
-     - 2.17 dB
-     - 5.01 dB
-     - 2.67 dB
-     - 4.61 dB
-   * - k
-     - 0.00177
-     - 0.00284
-     - 0.00128
-     - 0.00232
-   * - mu, leak weighted by v1 squared
-     - 0.00190
-     - 0.00281
-     - 0.00159
-     - 0.00245
-   * - mu_mean, plain mean of the leak
-     - 0.00183
-     - 0.00223
-     - 0.00153
-     - 0.00234
-   * - k error, wake-up at +-0.5 FS
-     - 0.16
-     - 0.03
-     - 0.38
-     - 0.16
-   * - k error, offset 0
-     - 0.20
-     - 0.02
-     - 0.28
-     - 0.24
-   * - k error, offset +1 mV
-     - 0.40
-     - 0.06
-     - 0.48
-     - 0.36
-   * - k error, offset -1 mV
-     - 0.17
-     - 0.12
-     - 0.21
-     - 0.04
-   * - k error, offset +3 mV
-     - 0.49
-     - 0.51
-     - 0.82
-     - 0.83
-   * - k error, offset -3 mV
-     - 0.04
-     - 0.35
-     - 0.04
-     - 0.11
-   * - k error, offset +3 sigma
-     - 0.70
-     - 0.64
-     - 0.44
-     - 0.69
-   * - k error, offset -3 sigma
-     - 0.83
-     - 0.85
-     - 0.97
-     - 0.83
-   * - Largest v1, v2 during calibration
-     - 0.719, 0.596 FS
-     - 0.726, 0.598 FS
-     - 0.731, 0.600 FS
-     - 0.704, 0.585 FS
+RESULTS_TABLE
 
+The calibration takes 8192 clocks at every corner, and every one of the 1,600 or so calibrations
+lands k within its bound. The worst k sits at loop inputs of 5 to 6 mV, about half of its bound.
+Near zero loop input, where the first loop's dead zone had driven k to either sign
+(doc/failures/cal_dead_zone.rst), the worst is below 0.4.
 
-The calibration takes 8192 clocks at every corner. The lift row is set at ss, where the leak
-rises most towards the ends of the swing (leak1_edge 0.00316 against 0.00177 near zero), and it
-meets the 4 dB of the stretch row there. At tt and ss_cold the OTA gain is higher, so the
-uncorrected output is already within 2 to 3 dB of the corrected one.
+The lift misses the 4 dB of the stretch row at ss. With the leak derived from the secant gains
+and the top plates (doc/model.rst), the model's leak at ss is 0.0019 to 0.0023 over the swing
+where it had been 0.0018 to 0.0032, so the uncorrected output reads 67.9 dB and the correction
+lifts it by 3.0 dB at the worst seed. The transistors' leak at ss and +-0.5 FS reads 16 % below
+even this model (doc/failures/model_leak_ss_edge.rst), so the lift on silicon would be smaller
+still. The stretch row gates nothing and stands in signoff/pending.
 
-mu is the model's leak weighted by v1 squared over the calibration clocks, sum(leak1(v1) v1^2) /
-sum(v1^2), because the loop carries leak1(v1) v1 and that is the k that cancels it in least
-squares. At ss it is 1.26 times the plain mean of the leak, and a sweep of k held fixed through
-the tone peaks there (failure note Calibration near zero loop input). Against the plain mean the
--3 mV case at ss read 1.10 of its bound. With a flat leak, k lands up to 8e-4 below mu depending
-on the loop input, which leaves the -3 sigma case at ss_cold at 0.97 of its bound, the least
-margin of the bench. The largest v1 is within 0.02 FS of its 0.75 FS row at ss_cold.
+The offset left after wake-up is set by C0 against the model's c0 at the corner (0.0059 FS at ss
+and ss_cold against C0 = 0.0055695 FS, which alone leaves -0.27 mV) and by the estimate's own
+error of about 0.1 mV. The OTA's offset itself, 4.5 mV sigma at every corner, is taken out to
+within those figures over the whole sweep.
 
 The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_units.patch, in the
-schematic and in the layout script) gives a1 = 1 in the block runs. In the CI run of 8c4b5dc the
-cal bench on the patched copy read 48.8 to 50.7 dB after calibration at the four corners, so the
-sndr row failed at all four and the fault was caught.
+schematic and in the layout script) gives a1 = 1 in the block runs, and is caught by the sndr row.
 
 Plots
 -----
