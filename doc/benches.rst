@@ -82,9 +82,9 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
      - 6 s
    * - cal_dither
-     - dither_agree_pct, cal_input_error_fs, ones1_density
-     - CAL high from one clock before RST falls, DITH from a seeded random source, +0.5 FS at the
-       input, 64 clocks
+     - dither_agree_pct, cal_input_error_fs, cal_constant_error_fs, ones1_density
+     - CAL high from one clock before RST falls, DITH from a seeded random source, -0.5 or
+       +0.5 FS at the input, 64 clocks
      - 275 to 302 s
    * - cm_step1, cm_step2
      - cm_settle_clocks, cm_overshoot_pct
@@ -125,7 +125,17 @@ script fits v1[n+1] = p v1[n] + g a1 (x - y1[n]) with x unknown over the 64 CAL 
 x as cal_input_fs, the capacitor-ratio value as cal_input_expected_fs and their difference as
 cal_input_error_fs. The fit carries the leak because the summed estimate mean(y1) + (v1[N] -
 v1[0]) / (a1 N), printed as cal_input_sum_fs, reads 0.0006 FS low at tt. A select that lets the
-input through gives an input near +0.5 FS and a ones density near 0.75.
+input through gives an input near the input's +-0.5 FS and a ones density near 0.75 or 0.25. The
+script also reads C0 from the localparam CAL_INPUT of rtl/gleak_digital.sv, the constant that the
+offset estimate subtracts, and prints the fitted input less C0 as cal_constant_error_fs, which
+the row cal_input_c0 holds within 0.0005 FS. It fails when CAL_INPUT is not found exactly once.
+
+The ratio1 bench follows its DAC step pair with a second reset, CAL high from one clock before
+its end, and a second pair. The change over that pair less the change over the first, over
+2 a1 FS, is c0, printed with Ccal/Cs1 = c0 FS / (VREFP - VCM) as ccal_cs1, whose spread over
+the 30 mismatch samples the row cal_ratio holds. Both pairs start from a reset, because the leak
+times a start moved by the OTA offset doubled the spread of c0 in a first version of the deck
+that ran the CAL pair straight after the DAC pair (0.44 % against 0.22 %).
 
 The comparator bench feeds its inputs at the common mode vic, 0.9 V unless the row sets it,
 while VCM, to which the dither plates return, stays at 0.9 V. The decision-time row runs it at
@@ -616,7 +626,9 @@ Each figure below comes from the schematic (xschem netlists with estimated wire 
 ``signoff sim signoff/gleak.toml BENCH --corner CORNER`` with the options shown, on a machine
 shared with other simulations, before the comparator was resized for its offset. The two
 comparator rows are the exception: they come from the CI run of commit e3c599c, with the resized
-comparator simulated from its schematic. None comes from the model or from an extracted layout.
+comparator simulated from its schematic. The rows marked extracted core come from runs on the tree
+of commit 4957831, with gleak_integ1 and gleak_bias extracted (capacitance only) and the other
+cells from their schematics. None comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +656,22 @@ comparator simulated from its schematic. None comes from the model or from an ex
      - tt
      - cal_input_fs 0.1517, error 0.146 FS (fails), ones1_density 0.578, dither_agree_pct 70.3
      - 482 s
+   * - cal_dither, ``--at vin=-0.5`` and ``vin=0.5``, extracted core, after the offset estimate
+     - tt, ss_cold, ff
+     - cal_input_fs 0.0054898 and 0.0055005 at tt, 0.0058558 and 0.0058431 at ss_cold, 0.0051875
+       and 0.0052002 at ff (-0.5 and +0.5 FS). Less C0: -8.0e-5 and -6.9e-5, +2.9e-4 and
+       +2.7e-4, -3.8e-4 and -3.7e-4 FS. ones1_density 0.5 throughout, dither_agree_pct 76.6 at tt
+     - about 45 s a run, alone
+   * - cal_dither with cal_select_ignored, both inputs, extracted core
+     - tt
+     - cal_input_fs +0.1494 and -0.1384; cal_input and cal_input_c0 fail at both inputs,
+       ones1_density 0.578 and 0.438 still within its row
+     -
+   * - ratio1, ``--samples 30``, extracted core
+     - tt
+     - c0 mean 0.0054814 FS, Ccal/Cs1 sigma/mean 0.22 % (3 sigma of c0 0.029 mV), cap_ratio
+       0.032 % as before
+     - about 4 s a sample
    * - switch_ron
      - ss_cold
      - ron_c_ns 2.48, set by the stage-2 output reset switch. Largest of the added switches: the

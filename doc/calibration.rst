@@ -80,10 +80,10 @@ its largest offset left.
 Results
 -------
 
-Figures from ``signoff sim signoff/gleak.toml cal --corner C -j 1`` at each corner on commit
-4957831 (rtl/gleak_digital.sv there differs from the signed-off one in one comment), on the model
-with parameters from gleak_integ1 and gleak_bias extracted and gleak_integ2 and gleak_comp from
-their schematics:
+Figures from ``signoff sim signoff/gleak.toml cal --corner C -j 1`` at each corner on the tree
+of commit 4957831 (the ss run compiled rtl/gleak_digital.sv before its last comment change), on
+the model with parameters from gleak_integ1 and gleak_bias extracted and gleak_integ2 and
+gleak_comp from their schematics:
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +93,86 @@ their schematics:
      - ss
      - ss_cold
      - ff
-RESULTS_TABLE
+   * - SNDR after calibration, worst tone (sndr_db)
+     - 71.73 dB at +6.0 mV
+     - 71.56 dB at +4.8 mV
+     - 71.68 dB at -9.0 mV
+     - 71.51 dB at +6.0 mV
+   * - SNDR at the own case, worst seed
+     - 71.74 dB
+     - 71.56 dB
+     - 71.96 dB
+     - 71.68 dB
+   * - SNDR with bypass, own case, worst seed
+     - 69.40 dB
+     - 67.92 dB
+     - 69.27 dB
+     - 67.10 dB
+   * - Lift, worst seed (lift_db)
+     - 2.25 dB
+     - 2.98 dB
+     - 2.52 dB
+     - 4.58 dB
+   * - k, own case, seed 1
+     - 0.00179
+     - 0.00212
+     - 0.00139
+     - 0.00246
+   * - mu, leak weighted by v1 squared
+     - 0.00205
+     - 0.00221
+     - 0.00169
+     - 0.00265
+   * - mu_mean, plain mean of the leak
+     - 0.00202
+     - 0.00202
+     - 0.00167
+     - 0.00261
+   * - k within its bound (k_landed_share)
+     - 390 of 390
+     - 410 of 410
+     - 410 of 410
+     - 390 of 390
+   * - Worst abs(k - mu) over its bound
+     - 0.48 at -6 mV
+     - 0.44 at -5 mV
+     - 0.51 at -6 mV
+     - 0.55 at +9 mV
+   * - Same, own case, offset 0, +3 sigma, -3 sigma
+     - 0.37, 0.41, 0.25, 0.42
+     - 0.31, 0.35, 0.31, 0.40
+     - 0.42, 0.47, 0.21, 0.42
+     - 0.42, 0.30, 0.21, 0.38
+   * - OTA offset sigma, 30 samples (offset_sigma_mv)
+     - 4.49 mV
+     - 4.53 mV
+     - 4.55 mV
+     - 4.50 mV
+   * - Sweep limit, 3 sigma + c0
+     - 17.91 mV
+     - 18.32 mV
+     - 18.38 mV
+     - 17.67 mV
+   * - Offset left after wake-up, largest (offset_residual_mv)
+     - +0.18 mV
+     - -0.36 mV
+     - -0.57 mV
+     - +0.42 mV
+   * - Offset left, own case
+     - +0.03 mV
+     - -0.27 mV
+     - -0.28 mV
+     - +0.31 mV
+   * - Largest v1, v2 during calibration
+     - 0.720, 0.597 FS
+     - 0.726, 0.601 FS
+     - 0.732, 0.604 FS
+     - 0.704, 0.587 FS
 
-The calibration takes 8192 clocks at every corner, and every one of the 1,600 or so calibrations
-lands k within its bound. The worst k sits at loop inputs of 5 to 6 mV, about half of its bound.
-Near zero loop input, where the first loop's dead zone had driven k to either sign
-(doc/failures/cal_dead_zone.rst), the worst is below 0.4.
+The calibration takes 8192 clocks at every corner, and every one of the 1,600 calibrations lands
+k within its bound. The worst k sits at loop inputs of 5 to 9 mV, about half of its bound. Within
+2 mV of zero loop input, where the first loop's dead zone had driven k to either sign
+(doc/failures/cal_dead_zone.rst), the worst is 0.32 to 0.47 of the bound.
 
 The lift misses the 4 dB of the stretch row at ss. With the leak derived from the secant gains
 and the top plates (doc/model.rst), the model's leak at ss is 0.0019 to 0.0023 over the swing
@@ -108,8 +182,11 @@ even this model (doc/failures/model_leak_ss_edge.rst), so the lift on silicon wo
 still. The stretch row gates nothing and stands in signoff/pending.
 
 The offset left after wake-up is set by C0 against the model's c0 at the corner (0.0059 FS at ss
-and ss_cold against C0 = 0.0055695 FS, which alone leaves -0.27 mV) and by the estimate's own
-error of about 0.1 mV. The OTA's offset itself, 4.5 mV sigma at every corner, is taken out to
+and ss_cold against C0 = 0.0055695 FS, which alone leaves -0.27 mV, and 0.0052 FS at ff, +0.30 mV)
+and by the estimate's own error, at most 0.3 mV, at the edge of the dead zone (+0.5 mV of loop
+input at ss_cold). On transistors c0 spans 0.0052 to 0.0059 FS over tt, ss_cold and ff (row
+cal_input_c0, doc/benches.rst), and Ccal/Cs1 spreads by 0.22 % over 30 mismatch samples at tt
+(row cal_ratio), 0.03 mV at 3 sigma. The OTA's offset itself, 4.5 mV sigma at every corner, is taken out to
 within those figures over the whole sweep.
 
 The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_units.patch, in the
