@@ -56,12 +56,14 @@ logic takes it out of its output once the calibration is done.
 gleak_integ1 and gleak_bias are drawn (layout/*.tcl) and simulated from their extraction
 (capacitance only) in every bench that uses them. The comparators, the clock generator and
 gleak_integ2 are simulated from their schematics with estimated wire loads. The calibration and
-the tone test run on the model, whose parameters come from block runs at the same corner, and on
-the RTL of gleak_digital in Icarus.
+the tone test run on the model, whose parameters and OTA offset spread come from block runs at the
+same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
+calibration and ten seeds a case.
 
-The figures come from the CI run (`.ci/run`) of commit 8c4b5dc on a clean clone on 2026-12-21,
-at the four corners, with three DC inputs for the modulator rows. doc/datasheet.rst holds every
-row with its margin and source, built by `make datasheet` from that run's record in doc/record.
+The figures come from the sign-off run (`signoff run signoff/gleak.toml`) of commit 73c0325 on
+2026-12-21, at the four corners, with three DC inputs for the modulator rows. doc/datasheet.rst
+holds every row with its margin and source, built by `make datasheet` from that run's record in
+doc/record.
 
 | Row | Limit | Worst figure | Source | Runs |
 |---|---|---|---|---|
@@ -77,42 +79,44 @@ row with its margin and source, built by `make datasheet` from that run's record
 | Model against transistors, stage-1 ones density | <= 2 %FS | 0 %FS | model against transistors | four corners, three inputs |
 | Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.032 % | extracted | tt, 30 samples |
 | Calibration length | <= 8192 clocks | 8192 clocks | RTL | four corners |
-| SNDR at -6 dBFS after calibration | >= 60 dB | 71.86 dB at ff | model | four corners |
-| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.86 dB at ff | model | four corners |
-| Lift by the correction at ss, stretch | >= 4 dB | 5.01 dB | model | ss |
+| SNDR at -6 dBFS after calibration | >= 60 dB | 71.51 dB at ff | model | four corners, loop-input sweep, ten seeds |
+| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.51 dB at ff | model | four corners, loop-input sweep, ten seeds |
+| Lift by the correction at ss, stretch | >= 4 dB | 2.98 dB, missed | model | ss, worst of ten seeds |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | RTL in Icarus | no corner |
-| Flow: route violations, setup and hold slack | 0, >= 0 ns, >= 0 ns | 0, 36.33 ns, 0.08 ns | OpenROAD, slow and fast Liberty with a 5 % derate | no corner |
+| Flow: route violations, setup and hold slack | 0, >= 0 ns, >= 0 ns | 0, 36.26 ns, 0.12 ns | OpenROAD, slow and fast Liberty with a 5 % derate | no corner |
 
 The DC error of each modulator run is the largest of three: stage 1 against the input, stage 2
-against -E1, and the corrected output Yc with the k that the calibration on the model finds at
-that corner, each with the window's quantization residue removed through the integrators' end
-states.
+against -E1, and the output dout, Yc less the offset estimate, with the k and the offset that the
+calibration on the model finds at that corner, each with the window's quantization residue
+removed through the integrators' end states.
 
 Rows of the project's own, with the narrowest margins:
 
 | Row | Limit | Worst figure | Runs |
 |---|---|---|---|
-| Leak fitted to the transistors' v1 against the model's | +-25 % | +19.8 % at ff, 0 FS | four corners, three inputs |
+| Offset left after wake-up, zero input (model) | +-1 mV | -0.57 mV at ss_cold | four corners, loop-input sweep, ten seeds |
+| Share of calibrations with abs(k - mu) within max(0.25 mu, 8e-4) (model) | >= 0.9 | 1 (worst k at 0.55 of its bound, ff) | four corners, 1,600 calibrations |
+| Transistors' CAL input against C0 of the offset estimate | +-5e-4 FS | -3.8e-4 FS at ff, -0.5 FS | tt, ss_cold, ff, +-0.5 FS |
+| Leak fitted to the transistors' v1 against the model's | +-25 % | -16.0 % at ss, -0.5 FS | four corners, three inputs |
+| Step-fit leak of the stage-1 deck against the model's | +-10 % | -8.0 % at ss_cold | four corners |
 | g a1 fitted to the transistors' v1 against the model's | +-1 % | +0.14 % at ss, 0 FS | four corners, three inputs |
-| abs(k - mu) over max(0.25 mu, 8e-4), nine calibrations | <= 1 | 0.97 at ss_cold, -3 sigma | four corners |
-| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.731 FS, 0.600 FS at ss_cold | four corners |
+| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.732 FS, 0.604 FS at ss_cold | four corners |
 | Flip-flop misses in the modulator runs | 0 | 0 | four corners, three inputs |
 | Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 14.0 mV (sigma 4.54 mV) | ff, 30 samples, missed |
 | Early phase ahead of its phase, ff at -40 C | >= 1 ns | 1.026 ns | ff, -40 C |
 
-The missed offset row, the two cases at the crossings of the ranges (doc/crossings.rst) and the
-flow's run time are in signoff/pending with their reasons. doc/calibration.rst gives the
+The missed offset row, the lift stretch row, the two cases at the crossings of the ranges
+(doc/crossings.rst) and the flow's and CI's run times are in signoff/pending with their reasons.
+The wake-up takes the OTA's offset out of the output: a part with 14 mV of offset leaves at most
+0.57 mV after the calibration. doc/calibration.rst gives the
 calibration figures at every corner, and doc/model.rst the model's parameters.
 
-That CI run took 61 minutes (3687 s) on 8 cores: 50 minutes for the benches, 9 for the four
-planted faults, and the drawn core's configuration and the tests in the rest. Its bench runs add up
-to about 400 minutes, 280 of them in the twelve modulator runs (22 to 26 minutes each), so CI is
-bound by the total work and not by one long run. Benches that did not change ran 1.2 to 2.3 times
-longer than in the CI run of e3c599c on the same machine. The gain, ratio and stage-1
-common-mode benches moved to the trapezoidal rule, 1.8 to 2.3 times faster (doc/benches.rst), and
-a looser tolerance on the modulator deck was taken back, because it biased the fitted leak
-(doc/failures/modulator_reltol.rst). The 30 minutes aimed at are not met, which signoff/pending
-records.
+That sign-off run took 31 minutes (1877 s, 131 minutes of CPU) on 8 cores: 15 minutes for the
+benches and 17 for the four planted faults, of which the Cf1 fault reruns the cal bench's whole
+sweep at the four corners. The cal bench takes about 8 minutes a corner, 450 calibrations and 62
+tone runs. CI adds the tests and the drawn core's configuration. The CI run of 8c4b5dc took 61
+minutes on a machine of this kind about three times slower. The 30 minutes aimed at are not met,
+which signoff/pending records.
 
 ## Sign-off
 

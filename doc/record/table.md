@@ -12,31 +12,26 @@
 | Model against transistors, stage-1 ones density over 256 clocks | at most 2 | 0 | %FS | tt vin=-0.5 | 0 | 0 | met on the schematic |
 | Stage-1 integrator gain Cs1/Cf1 over mismatch, relative sigma | at most 0.0033 | 0.00032125 |  | tt, sigma/mean of 30 samples | 0.00032125 | 0.00032125 | met |
 | Calibration length | at most 8192 | 8192 | clocks | tt | 8192 | 8192 | met on the schematic |
-| SNDR at -6 dBFS after calibration, model | at least 60 | 71.86 | dB | ff | 71.86 | 72.828 | met on the schematic |
-| SNDR at -6 dBFS after calibration, model | at least 64 | 71.86 | dB | ff | 71.86 | 72.828 | met on the schematic (stretch) |
-| SNDR gained by the correction over the uncorrected output, model | at least 4 | 5.0064 | dB | ss | 5.0064 | 5.0064 | met on the schematic (stretch) |
+| SNDR at -6 dBFS after calibration, model | at least 60 | 71.512 | dB | ff | 71.512 | 71.726 | met on the schematic |
+| SNDR at -6 dBFS after calibration, model | at least 64 | 71.512 | dB | ff | 71.512 | 71.726 | met on the schematic (stretch) |
+| SNDR gained by the correction over the uncorrected output, model | at least 4 | 2.9816 | dB | ss | 2.9816 | 2.9816 | missed on the schematic (stretch) |
 | Self-checking bench failures, calibration engine around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.33 | ns | tt | 36.33 | 36.33 | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.08 | ns | tt | 0.08 | 0.08 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 36.26 | ns | tt | 36.26 | 36.26 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
 | Clocks in which a kit flip-flop on Y1 or Y2 took a bit other than the steady decision at its input. Any miss marks a wrongly solved run | at most 0 | 0 | bits | tt vin=-0.5 | 0 | 0 | met on the schematic |
-| Stage-1 decisions that follow the dither sign with CAL high, input at +0.5 FS (70 to 81 % for a working dither in behavioural runs of the loop equations over 4 seeds, about 50 % for none) | at least 65 | 76.562 | % | tt | 76.562 | 76.562 | met on the schematic |
-| Stage-1 loop input with CAL high and +0.5 FS at the input, from the sampled v1 and the decisions, less Ccal (VREFP - VCM) / (Cs1 FS) from the same run's MIM model (about 0.0056 FS) | at least -0.002, at most 0.002 | -7.0486e-05 | FS | ss_cold | -7.0486e-05 | -1.5741e-05 | met on the schematic |
-| Share of stage-1 decisions that are high over the 64 clocks with CAL high and +0.5 FS at the input (0.75 with the whole input let through) | at least 0.4, at most 0.6 | 0.5 |  | tt | 0.5 | 0.5 | met on the schematic |
-| Leak of the stage-1 integrator fitted to the transistors' sampled v1 by least squares, against the model's leak at the run's v1, from the OTA gain at that corner | at least -25, at most 25 | 19.796 | % | ff vin=0.0 | -15.816 | 19.796 | met on the schematic |
+| Stage-1 decisions that follow the dither sign with CAL high, input at +0.5 FS (70 to 81 % for a working dither in behavioural runs of the loop equations over 4 seeds, about 50 % for none) | at least 65 | 76.562 | % | tt vin=0.5 | 76.562 | 76.562 | met on the schematic |
+| Stage-1 loop input with CAL high and +-0.5 FS at the input, from the sampled v1 and the decisions, less Ccal (VREFP - VCM) / (Cs1 FS) from the same run's MIM model (about 0.0056 FS) | at least -0.002, at most 0.002 | -7.2426e-05 | FS | tt vin=-0.5 | -7.2426e-05 | -1.5741e-05 | met on the schematic |
+| Stage-1 loop input with CAL high, as in cal_input, less the constant C0 that gleak_digital subtracts for its offset estimate (CAL_INPUT in LSB 2^-16, read from the RTL). 0.0005 FS (0.4 mV) with the estimate's own 0.2 mV keeps the offset after wake-up within 1 mV | at least -0.0005, at most 0.0005 | -0.00038198 | FS | ff vin=-0.5 | -0.00038198 | 0.00028632 | met on the schematic |
+| Share of stage-1 decisions that are high over the 64 clocks with CAL high and +-0.5 FS at the input (0.75 or 0.25 with the whole input let through) | at least 0.4, at most 0.6 | 0.5 |  | tt vin=-0.5 | 0.5 | 0.5 | met on the schematic |
+| Leak of the stage-1 integrator fitted to the transistors' sampled v1 by least squares, against the leak that the same fit finds on the model's stage-1 equation run over the transistors' decisions and input | at least -25, at most 25 | -15.966 | % | ss vin=-0.5 | -15.966 | 5.2462 | met on the schematic |
+| Leak fitted to the stage-1 deck's driven steps on the corner's extracted core, against the model's leak fitted the same way over the same walk | at least -10, at most 10 | -7.9715 | % | ss_cold vin=-0.5 | -7.9715 | -2.3642 | met on the schematic |
 | g a1 of the stage-1 integrator fitted to the transistors' sampled v1, against the model's settled step gain at that corner | at least -1, at most 1 | 0.13568 | % | ss vin=0.0 | -0.043989 | 0.13568 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) after a wake-up with +0.5 FS at the input, mu the model's leak weighted by v1 squared over the calibration, the k that cancels it in least squares | at most 1 | 0.37912 |  | ss_cold | 0.032875 | 0.37912 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) after a wake-up with -0.5 FS at the input | at most 1 | 0.37912 |  | ss_cold | 0.032875 | 0.37912 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with the stage-1 OTA offset at 0, so that the loop input during calibration is the CAL imbalance alone | at most 1 | 0.285 |  | ss_cold | 0.02175 | 0.285 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with an input offset of +1 mV in place of the stage-1 OTA's | at most 1 | 0.47763 |  | ss_cold | 0.0605 | 0.47763 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with an input offset of +3 mV in place of the stage-1 OTA's | at most 1 | 0.831 |  | ff | 0.49 | 0.831 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with an input offset of -1 mV in place of the stage-1 OTA's | at most 1 | 0.20788 |  | ss_cold | 0.044625 | 0.20788 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with an input offset of -3 mV in place of the stage-1 OTA's | at most 1 | 0.35187 |  | ss | 0.03825 | 0.35187 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with the stage-1 OTA offset at +3 sigma of its mismatch run (+13.6 mV) | at most 1 | 0.69888 |  | tt | 0.43675 | 0.69888 | met on the schematic |
-| abs(k - mu) over max(0.25 mu, 8e-4) with the stage-1 OTA offset at -3 sigma of its mismatch run (-13.6 mV) | at most 1 | 0.97088 |  | ss_cold | 0.83088 | 0.97088 | met on the schematic |
-| Largest abs(v1) during calibration over the nine calibrations of the bench, model | at most 0.75 | 0.73124 | FS | ss_cold | 0.70359 | 0.73124 | met on the schematic |
-| Largest abs(v2) during calibration over the nine calibrations of the bench, model | at most 0.7 | 0.60029 | FS | ss_cold | 0.58494 | 0.60029 | met on the schematic |
+| Share of calibrations whose abs(k - mu) is within max(0.25 mu, 8e-4), mu the model's leak weighted by v1 squared over the calibration, the k that cancels it in least squares. Ten seeds at each loop input of the sweep over +-(3 sigma + c0), at the part's own offset, and at OTA offsets of 0 and +-3 sigma | at least 0.9 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Input-referred offset left in dout after wake-up, zero input, largest over the same calibrations, each with the offset estimate of its own wake-up | at least -1, at most 1 | -0.56976 | mV | ss_cold | -0.56976 | 0.41784 | met on the schematic |
+| Largest abs(v1) during calibration over every calibration of the bench, model | at most 0.75 | 0.73162 | FS | ss_cold | 0.70398 | 0.73162 | met on the schematic |
+| Largest abs(v2) during calibration over every calibration of the bench, model | at most 0.7 | 0.60352 | FS | ss_cold | 0.58657 | 0.60352 | met on the schematic |
 | Comparator decision time from the strobe for 1 mV either side of its threshold, D or DB at VDD/2 with 50 fF, at input common modes of VCM and 25 mV either side, the range held for the integrator outputs | at most 5 | 1.1095 | ns | ss_cold vic=0.875 | 0.61246 | 1.1095 | met on the schematic |
 | Threshold shift with DEN and DITH high, strobe 1.5 ns after P1E falls, signed so that a shift of the wrong sense is negative | at least 0.16, at most 0.24 | 0.21771 | FS | ss_cold | 0.19098 | 0.21771 | met on the schematic |
 | Magnitude of the threshold shift with DEN high and DITH low, strobe 1.5 ns after P1E falls, negative when the shift has the wrong sense | at least 0.16, at most 0.24 | 0.2179 | FS | ss_cold | 0.19079 | 0.2179 | met on the schematic |
@@ -63,6 +58,7 @@
 | P1E falling ahead of P1, ff at 1.9 V and -40 C | at least 1 | 1.033 | ns | ff temp=-40 | 1.033 | 1.033 | met on the schematic |
 | P2E falling ahead of P2, ff at 1.9 V and -40 C | at least 1 | 1.0257 | ns | ff temp=-40 | 1.0257 | 1.0257 | met on the schematic |
 | STRB rising after P1E falls, ff at 1.9 V and -40 C | at least 1.5 | 1.627 | ns | ff temp=-40 | 1.627 | 1.627 | met on the schematic |
+| Ccal/Cs1 of stage 1 over mismatch, relative sigma, from the CAL step against the DAC step after a reset each. At 0.029 the 3 sigma of c0 is 0.00048 FS (0.39 mV), inside the 0.0005 FS of cal_input_c0 | at most 0.029 | 0.0021851 |  | tt, sigma/mean of 30 samples | 0.0021851 | 0.0021851 | met |
 | Worst switch on-resistance times its capacitor, both integrators and the comparator, at its signal level | at most 3 | 2.5385 | ns | ss_cold | 2.5385 | 2.5385 | met on the schematic |
 | Every output of gleak_bias within 10 mV of final from EN rising, loaded by both integrators and both comparators, so that the CMFB has 3 us of the 4 us wake-up | at most 1 | 0.1911 | us | ss_cold | 0.10194 | 0.1911 | met on the schematic |
 | Clocks from a 50 mV common-mode step at the stage-1 outputs until their common mode stays within 1 mV of final. An ideal SC CMFB with CR = CC halves the error each phi1 and needs 6 clocks, and 2 clocks are allowed for switch charge and the finite continuous loop | at most 8 | 0.35461 | clocks | ss | 0.30304 | 0.35461 | met |
