@@ -462,3 +462,7 @@ With that reference every case lands at the four corners, the worst at 0.97 of i
 -3 sigma, k below mu) and the -3 mV case at ss at 0.35 (``signoff sim signoff/gleak.toml cal
 --corner tt,ss,ss_cold,ff -j 4``). The flat-leak bias is still there and leaves little margin at
 ss_cold.
+
+The sweep of the loop input that followed found a dead zone of the first loop near zero loop
+input, which the cases above step over, and the band-pass of the update was changed for it
+(Calibration in the first loop's dead zone).
