@@ -59,20 +59,22 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - idd_ua, dc_error_fs_pct, agree_fs_pct, leak_error_pct, gain_error_pct, flop_misses
      - 24 clocks of wake-up with RST high, then 256 measured clocks at one DC input, then the
        model's block decks, the model at the same input and its calibration (doc/model.rst)
-     - 1297 to 1556 s, of which about 40 s in the block decks
+     - 1297 to 1556 s, of which about 40 s in the block decks (142 to 218 s in the CI run of
+       1e3af87)
    * - cal
-     - cal_clocks, sndr_db, lift_db, k_error_*, v1_peak_fs, v2_peak_fs
-     - the model's block decks, then nine calibrations and two 2^16-clock tones of the model with
-       gleak_digital in Icarus (doc/calibration.rst)
-     - 41 to 50 s
+     - cal_clocks, sndr_db, lift_db, k_landed_share, offset_residual_mv, v1_peak_fs, v2_peak_fs
+     - the model's block decks and 30 mismatch samples of the OTA's offset, then 390 to 410
+       calibrations and 62 tones of 2^16 clocks of the model with gleak_digital in Icarus
+       (doc/calibration.rst)
+     - 436 to 452 s in the CI run of 1e3af87
    * - logic
      - failures, reset_unknowns
-     - gleak_digital around the model in Icarus, 41 runs (doc/logic.rst)
-     - 30 s
+     - gleak_digital around the model in Icarus, 57 runs (doc/logic.rst)
+     - 24 s in the CI run of 1e3af87
    * - flow
      - route_violations, setup_slack_ns, hold_slack_ns
      - the stock OpenROAD flow on sky130hd at the slow and fast corners (doc/flow.rst)
-     - 467 s
+     - 241 s in the CI run of 1e3af87
    * - startup
      - settle_us
      - EN rises one clock after the clock starts, with RST high for 40 clocks
@@ -93,7 +95,9 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - 113 to 123 s, 88 to 101 s
 
 The times are the wall time of one run in the CI run of commit 8c4b5dc on a clean clone, with
-the extracted gleak_integ1 and gleak_bias and eight runs sharing the eight cores. The benches took
+the extracted gleak_integ1 and gleak_bias and eight runs sharing the eight cores, except where a
+row names the CI run of commit 1e3af87, which ran on a machine of the same kind about three times
+faster and took 27.5 minutes in all. The benches took
 50 minutes and the planted faults 9, and CI 61 minutes in all. The twelve modulator runs take 280
 of the 400 minutes that all runs took together. Benches that did not change since the CI run of
 e3c599c ran 1.2 to 2.3 times longer than there, on the same machine. Before the modulator-level

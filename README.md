@@ -105,18 +105,19 @@ Rows of the project's own, with the narrowest margins:
 | Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 14.0 mV (sigma 4.54 mV) | ff, 30 samples, missed |
 | Early phase ahead of its phase, ff at -40 C | >= 1 ns | 1.026 ns | ff, -40 C |
 
-The missed offset row, the lift stretch row, the two cases at the crossings of the ranges
-(doc/crossings.rst) and the flow's and CI's run times are in signoff/pending with their reasons.
+The missed offset row, the lift stretch row and the two cases at the crossings of the ranges
+(doc/crossings.rst) are in signoff/pending with their reasons.
 The wake-up takes the OTA's offset out of the output: a part with 14 mV of offset leaves at most
 0.57 mV after the calibration. doc/calibration.rst gives the
 calibration figures at every corner, and doc/model.rst the model's parameters.
 
-That sign-off run took 31 minutes (1877 s, 131 minutes of CPU) on 8 cores: 15 minutes for the
-benches and 17 for the four planted faults, of which the Cf1 fault reruns the cal bench's whole
-sweep at the four corners. The cal bench takes about 8 minutes a corner, 450 calibrations and 62
-tone runs. CI adds the tests and the drawn core's configuration. The CI run of 8c4b5dc took 61
-minutes on a machine of this kind about three times slower. The 30 minutes aimed at are not met,
-which signoff/pending records.
+The CI run (`.ci/run`) of commit 1e3af87 on a clean clone took 27.5 minutes (1652 s, 119 minutes
+of CPU) on 8 cores, within the 30 minutes aimed at: 12 minutes for the benches of
+signoff/gleak.toml, 15 for its four planted faults, of which the Cf1 fault reruns the cal bench's
+whole sweep at the four corners, and the tests and the drawn core's configuration in the rest. Its
+figures equal those of the sign-off run above. The cal bench takes about 8 minutes a corner, 390
+to 410 calibrations and 62 tone runs. Machines of this kind differ by up to three times in speed,
+and the CI run of 8c4b5dc took 61 minutes on a slower one.
 
 ## Sign-off
 
