@@ -214,9 +214,8 @@ Signoff runs it as the command bench logic, judged by the rows logic_bench and l
 Results
 -------
 
-These figures come from the RTL around the model, from
-``signoff sim signoff/gleak.toml logic --corner tt -j 2 --out build/sim_logic``, run on commit
-da8a89b. The 41 runs took 55 s, one vvp at a time.
+These figures come from the RTL around the model, in the CI run of commit 1e3af87 (the logic bench
+of ``signoff run signoff/gleak.toml``). The 57 runs took 24 s, one vvp at a time.
 
 .. list-table::
    :header-rows: 1
@@ -229,32 +228,33 @@ da8a89b. The 41 runs took 55 s, one vvp at a time.
    * - 5e-4
      - 8e-4
      - 10 of 10
-     - 0.00006 to 0.00040
-     - 0.00044
+     - 0.00023 to 0.00040
+     - 0.00027
    * - 1e-3
      - 8e-4
      - 10 of 10
-     - 0.00058 to 0.00076
-     - 0.00042
+     - 0.00066 to 0.00085
+     - 0.00034
    * - 4e-3
      - 1e-3
      - 10 of 10
-     - 0.00357 to 0.00378
-     - 0.00043
+     - 0.00363 to 0.00383
+     - 0.00037
    * - 2e-2
      - 5e-3
      - 10 of 10
-     - 0.01746 to 0.01961
-     - 0.00254
+     - 0.01942 to 0.01965
+     - 0.00058
 
-failures = 0 and reset_unknowns = 0. k sits about 3e-4 below mu at every leak. A least-squares fit
-of the same filtered signals in the behavioural run is offset by a similar amount, so the offset is
-in the signals rather than in the sign-sign update. At mu = 5e-4 and 1e-3 it takes about half of the
-8e-4 bound.
+The offset estimate came within 6 LSB (0.07 mV) of the model's loop input less C0 at every offset
+inside its range, read 2047 and -2048 at +-40 mV, and equalled the testbench's own computation on
+every run. failures = 0 and reset_unknowns = 0. k sits 1e-4 to 3e-4 below mu on this ideal set, a
+bias of the filtered signals. Before the low-pass sections were narrowed the largest abs(k - mu)
+was 0.00044, 0.00042, 0.00043 and 0.00254 at the four leaks (commit da8a89b).
 
-The planted fault tests/faults/lms_sign_reversed.patch reverses the update. Applied to a copy and
-run with the same command, it drove k to the ends of its range (0 of 10 seeds landed at every leak)
-and gave failures = 4.
+The planted fault tests/faults/lms_sign_reversed.patch reverses the update. Applied to a copy in
+the same CI run, it drove k to the ends of its range (+0.03123 at the three smaller leaks, -0.03125 at 2e-2, none
+of the seeds landed at any leak) and gave failures = 41.
 
 The bench takes input offsets only for the offset estimate, and does not cover comparator offsets,
 noise, an output-dependent leak or a stage-2 leak. Those belong to the cal bench on the model,
