@@ -58,6 +58,10 @@ whose figures come from the logs of the stock OpenROAD flow.
    * - cal_dead_zone
      - Icarus runs of tb/cal_tb.sv with the model and the RTL on the cal bench's parameter files,
        the loop input swept, then cal at the four corners and logic
+   * - offset_estimate_routing
+     - flow, through make flow
+   * - ratio_cal_pair
+     - ratio1 with 30 mismatch samples at tt, on the extracted core
    * - noise_operating_point
      - model, the noise1 deck on the extracted core
    * - modulator_reltol
