@@ -7,15 +7,15 @@
 #   name     kind      W     L     fingers pieces  drain  gate   source body
 set devices {
     MIN      nfet      2     1     1   1   IBIAS  IBIAS  VSS    VSS
-    MN1      nfet      2     1     1   1   VBP    VBN    VSS    VSS
+    MN1      nfet      5     1     1   1   VBP    VBN    VSS    VSS
     MN2      nfet      2     1     1   1   VBPC   VBN    VSS    VSS
     MN3      nfet      0.5   1.5   1   1   VBNC   VBNC   VSS    VSS
 
-    MP1      pfet      4     1     1   1   CS1    VBP    VDD    VDD
+    MP1      pfet      10    1     2   1   CS1    VBP    VDD    VDD
     MP3      pfet      4     1     1   1   CS3    VBP    VDD    VDD
-    MP1C     pfet      16    1     1   1   VBP    VBPC   CS1    VDD
+    MP1C     pfet      20    0.5   4   1   VBP    VBPC   CS1    VDD
     MP3C     pfet      16    1     1   1   VBNC   VBPC   CS3    VDD
-    MP2      pfet      1     1.5   1   1   VBPC   VBPC   VDD    VDD
+    MP2      pfet      2     1.5   1   1   VBPC   VBPC   VDD    VDD
 
     MSWN     nfet      1     0.15  1   1   VBN    EN     IBIAS  VSS
     MOFFN    nfet      0.5   0.15  1   1   VBN    ENB    VSS    VSS
@@ -36,8 +36,8 @@ set dummies {
 }
 
 # rows from the bottom, with pieces as NAME.INDEX and dummies by name
-# Mirror devices keep the single finger of the schematic, so that the kit model picks the same
-# width bin as in the schematic simulation. They sit side by side between dummies.
+# Mirror devices keep the finger width of the schematic, so that the kit model sees the same
+# finger as in the schematic simulation. They sit side by side between dummies.
 set rows {
     {nmos  VSS  {DN MN1 MIN MN2 DN MN3}}
     {nmos  VSS  {MSWN MOFFN MOFFN3 MINVN}}

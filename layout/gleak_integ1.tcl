@@ -15,8 +15,8 @@ set devices {
     MCNM     nfet      8     0.2   1   2   OUTM   VBNC   FM     VSS
     MCPP     pfet      40    0.5   4   2   OUTP   VBPC   UP     VDD
     MCPM     pfet      40    0.5   4   2   OUTM   VBPC   UM     VDD
-    MTOPP    pfet      20.5  1     2   2   UP     CMC    VDD    VDD
-    MTOPM    pfet      20.5  1     2   2   UM     CMC    VDD    VDD
+    MTOPP    pfet      16.5  1     2   2   UP     CMC    VDD    VDD
+    MTOPM    pfet      16.5  1     2   2   UM     CMC    VDD    VDD
     MCMOFF   pfet_hvt  0.5   0.15  1   1   CMC    EN     VDD    VDD
 
     SROPN    nfet_lvt  0.5   0.15  1   1   RAP    P1     OUTP   VSS

@@ -96,24 +96,24 @@ C {sky130_fd_pr/pfet3_01v8_hvt.sym} -200 480 0 0 {name=MINVP W=1 L=0.15 nf=1 ad=
 T {hvt for power-down leakage} -170 507 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -200 600 0 0 {name=MINVN W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
 T {minimum inverter} -170 627 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1150 180 0 0 {name=MN1 W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
-T {unit, 10 uA into the pmos diode} 1180 207 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 20 0 0 {name=MP1C W=16 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
-T {quarter density as the ota cascodes} 1180 47 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1150 -120 0 0 {name=MP1 W=4 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
-T {pmos unit 4/1} 1180 -93 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1150 180 0 0 {name=MN1 W=5 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
+T {one 5 um finger as the ota sinks, 25 uA} 1180 207 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1150 20 0 0 {name=MP1C W=20 L=0.5 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
+T {fingers, length and density of the ota cascodes} 1180 47 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1150 -120 0 0 {name=MP1 W=10 L=1 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
+T {two 5 um fingers as the ota tail and top} 1180 -93 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1450 -120 0 0 {name=MOFFP1 W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
 T {hvt, vbp to vdd in power-down} 1480 -93 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1850 180 0 0 {name=MN2 W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
 T {unit, 10 uA} 1880 207 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1850 -120 0 0 {name=MP2 W=1 L=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
-T {1/1.5 puts vbpc about 0.3 v below vbp} 1880 -93 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1850 -120 0 0 {name=MP2 W=2 L=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
+T {2/1.5 leaves the ota cascodes headroom at 1.7 v, 105 c} 1880 -93 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2150 -120 0 0 {name=MOFFP2 W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X body=VDD}
 T {hvt, vbpc to vdd in power-down} 2180 -93 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2500 -120 0 0 {name=MP3 W=4 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
 T {unit, 10 uA} 2530 -93 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2500 20 0 0 {name=MP3C W=16 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X body=VDD}
-T {cascode as in the vbp branch} 2530 47 0 0 0.2 0.2 {}
+T {quarter density cascode} 2530 47 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2500 180 0 0 {name=MN3 W=0.5 L=1.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
 T {0.5/1.5 puts vbnc about 0.3 v above vbn} 2530 207 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2800 180 0 0 {name=MOFFN3 W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X body=VSS}
