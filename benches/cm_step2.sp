@@ -1,16 +1,11 @@
-cm_step2: stage-2 CMFB response to a common-mode step at the outputs
-* Two equal copies of gleak_integ2, each with its own gleak_bias and loads,
-* run side by side.  A bench source steps both outputs of the first copy up
-* through two equal 1 pF mim caps; the second copy's caps go to a steady
-* source.  The difference of the two output common modes is the step
-* response, free of the clock ripple that both copies share.  Reset is held
-* for 12 clocks, then the loop runs at zero input with y1 and y2 alternating, and
-* the step comes 4 clocks later, in phi2.
+cm_step2: stage-2 CMFB refresh after a charge step on the control node
 
 .param per=195.3125n
 .param tr=0.5n
-.param tstep={16 * per + 140n}
-.param vjump=0.075
+* 4 clocks after reset, 10 ns into phi2, so that the continuous loop has
+* answered by the end of that phi2
+.param tstep={16 * per + 110n}
+.param vkick=0.1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -75,6 +70,7 @@ vdm dms 0 pulse(0 {vdd} {per + 101.5n} {tr} {tr} {per - 101n} {2 * per})
 rd1m dms d1m 100
 rd2m dms d2m 100
 
+* two equal copies, the second one only for reference
 xbias ibias en vbn vbnc vbp vbpc vddb vss gleak_bias
 xdut vinp vinm vcm vcmi vrefp vrefn outp outm p1 p1b p1e p1eb p2 p2b p2e p2eb d1p d1m d2p d2m rst en
 + vbn vbnc vbp vbpc vdd vss gleak_integ2
@@ -82,16 +78,15 @@ xbias2 ibias2 en vbn2 vbnc2 vbp2 vbpc2 vddb vss gleak_bias
 xref vinp2 vinm2 vcm vcmi vrefp vrefn outp2 outm2 p1 p1b p1e p1eb p2 p2b p2e p2eb d1p d1m d2p d2m rst en
 + vbn2 vbnc2 vbp2 vbpc2 vdd vss gleak_integ2
 
-* common-mode step: 1 pF mim a side from one stepped source, and the same
-* caps from a steady source on the reference copy
-vstep st 0 pwl(0 0 {tstep} 0 {tstep + 1n} {vjump})
-rstep st stp 10
-vsteady sq 0 0
-rsteady sq sqp 10
-xcxp stp outp sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
-xcxm stp outm sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
-xcxp2 sqp outp2 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
-xcxm2 sqp outm2 sky130_fd_pr__cap_mim_m3_1 W=22.36 L=22.36 MF=1 m=1
+* charge step onto cmc of the first copy, the reference copy's cap held at the
+* same level. the loop holds cmc, so the charge lands on CC and lifts the outputs
+* by vkick cb / (2 cc), with cb one CC unit
+vstep st 0 pwl(0 {vkick} {tstep} {vkick} {tstep + 1n} 0)
+rstep st stk 10
+vsteady sq 0 {vkick}
+rsteady sq sqk 10
+xkick stk xdut.cmc sky130_fd_pr__cap_mim_m3_1 W=3.54 L=3.54 MF=1 m=1
+xkick2 sqk xref.cmc sky130_fd_pr__cap_mim_m3_1 W=3.54 L=3.54 MF=1 m=1
 
 * load: comparator 2 input
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
@@ -104,26 +99,62 @@ xccm2 outm2 vss sky130_fd_pr__cap_mim_m3_1 W=3.87 L=3.87 MF=1 m=1
 
 .control
 tran 0.5n 5608.75n 0 0.5n
-let ts = 3265e-9
 let pr = 195.3125e-9
-let t1 = ts + pr
-let tfin = ts + 12 * pr - 1e-9
+let ts = 16 * pr + 110e-9
+
+* the copies share the clock ripple, so their difference is the step response
 let dcm = (v(outp) + v(outm) - v(outp2) - v(outm2)) / 2
-meas tran step_peak max dcm from=$&ts to=$&t1
+
+* error at the end of each phi2, just before the next refresh
+let tlate = 16 * pr + 185e-9
+let tfin = tlate + 11 * pr
 meas tran dcm_final find dcm at=$&tfin
+let err = vector(11)
+let n = 0
+while n < 11
+  let tn = tlate + n * pr
+  meas tran sample find dcm at=$&tn
+  let err[n] = sample - dcm_final
+  let n = n + 1
+end
+
+* last sample at least 1 mV off
+let last = -1
+let n = 0
+while n < 11
+  if abs(err[n]) >= 1e-3
+    let last = n
+  end
+  let n = n + 1
+end
+
+* undershoot from the first sample on
+let below = dcm_final - dcm
+meas tran under max below from=$&tlate to=$&tfin
+
+* whole waveform, phi2 bumps included
 let away = abs(dcm - dcm_final)
 meas tran tlast when away=1m fall=last
-let below = dcm_final - dcm
-meas tran under max below from=$&ts to=$&tfin
-if (step_peak > 0.04) & (step_peak < 0.06) & (tlast > ts) & (tlast < ts + 11 * pr)
-  let cm_step_mv = step_peak * 1e3
-  let cm_settle_clocks = (tlast - ts) / pr
-  let cm_overshoot_pct = 100 * max(under, 0) / step_peak
+
+if (err[0] > 0.04) & (err[0] < 0.06) & (err[4] > 0) & (last < 10) & (under < err[0])
+  let cm_step_mv = err[0] * 1e3
+  let cm_decay = (err[4] / err[0]) ^ 0.25
+  * 1 mV crossing after that sample, on a log scale
+  let next = abs(err[last + 1])
+  let cm_settle_clocks = last + ln(abs(err[last]) / 1e-3) / ln(abs(err[last]) / next)
+  let cm_overshoot_pct = 100 * max(under, 0) / err[0]
   echo "cm_step_mv = $&cm_step_mv"
+  echo "cm_decay = $&cm_decay"
   echo "cm_settle_clocks = $&cm_settle_clocks"
   echo "cm_overshoot_pct = $&cm_overshoot_pct"
 else
-  echo "cm_step2: step or settling out of range"
+  echo "cm_step2: step, decay or settling out of range"
+end
+if (tlast > ts) & (tlast < tfin)
+  let cm_wave_clocks = (tlast - ts) / pr
+  echo "cm_wave_clocks = $&cm_wave_clocks"
+else
+  echo "cm_step2: waveform settling out of range"
 end
 .endc
 .end
