@@ -89,10 +89,11 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
        +0.5 FS at the input, 64 clocks
      - 275 to 302 s
    * - cm_step1, cm_step2
-     - cm_settle_clocks, cm_overshoot_pct
-     - two equal copies of one integrator, one of them given a 50 mV common-mode step at its
-       outputs in phi2; their difference is the step response
-     - 113 to 123 s, 88 to 101 s
+     - cm_step_mv, cm_decay, cm_settle_clocks, cm_overshoot_pct
+     - two equal copies of one integrator, one of them given a charge step on its CMFB control
+       node in phi2. The difference of their output common modes at the end of each phi2 is the
+       step response.
+     - 33 to 38 s, 32 to 33 s in runs of commit d8f9308, four at a time on a shared machine
 
 The times are the wall time of one run in the CI run of commit 8c4b5dc on a clean clone, with
 the extracted gleak_integ1 and gleak_bias and eight runs sharing the eight cores, except where a
@@ -550,78 +551,177 @@ simulations sharing the machine), against the same runs in that CI run:
      - 212 s (ss), 98 s
 
 The common-mode step bench of stage 1 takes the same change (trapezoidal rule, 2 ns largest
-step, its reltol of 1e-4 kept). Its step size, read as the peak of a sampled waveform, moves by
-0.07 mV of 42 mV. The stage-2 bench was not rerun this way and keeps gear.
+step, its reltol of 1e-4 kept). The cm_step1 rows of the table above come from the earlier
+deck, which stepped the outputs through 1 pF (section Common-mode step benches). Its step size,
+read as the peak of a sampled waveform, moves by 0.07 mV of 42 mV. The stage-2 bench was not
+rerun this way and keeps gear.
 
 Common-mode step benches
 ------------------------
 
+Both integrators hold their output common mode with a switched-capacitor CMFB. Two sense
+capacitors CC tie the outputs to the control node CMC, which drives the gates of the PMOS top
+sources, so an error at the outputs reaches CMC at once and the continuous loop answers it within
+a fraction of a clock. The level shift across CC is set by the refresh. In phi2 each refresh
+capacitor CR is charged to VCM - VBP through XSRV and XSRB, and in phi1 XSRO and XSRC put it across
+CC. An error held on CC therefore falls by CC/(CC+CR) at each phi1. Both stages have CR = CC, 5 by
+5 um (53.8 fF) in stage 1 and 3.54 by 3.54 um (27.7 fF) in stage 2 from the kit's MIM formula, so
+the error halves each clock.
+
 cm_step1 and cm_step2 each run two equal copies of one integrator, each with its own gleak_bias
-and loads. After 12 clocks of reset the loop runs at zero input with the decisions alternating,
-and 4 clocks later, in phi2, one bench source steps both outputs of the first copy by about
-50 mV through two equal 1 pF MIM capacitors. The second copy's capacitors go to a steady source,
-so the difference of the two output common modes is the step response without the clock ripple
-that both copies share. cm_settle_clocks is the time from the step to the last moment at which
-that difference is more than 1 mV from its final value, in clocks, and cm_overshoot_pct is its
-largest excursion past the final value, as a share of the step.
+and loads. After 12 clocks of reset the loop runs at zero input with the decisions alternating.
+Four clocks later, 10 ns into phi2, a bench source steps down by vkick and puts charge onto CMC of
+the first copy through a capacitor the size of one CC unit. The second copy has the same
+capacitor from a steady source at the same level, so the difference of the two output common
+modes is the response without the clock ripple that both copies share. The continuous loop holds
+CMC at the level that balances the top sources, so the charge moves onto CC and the outputs rise
+by vkick Cb / (2 CC), which is vkick / 2. Stage 2 takes vkick = 0.1 V. Stage 1 takes 0.12 V
+because its extraction puts another 16 fF between cmc and the outputs. The decks reach the node
+as xdut.cmc, a label of the drawn gleak_integ1 and a net of the gleak_integ2 schematic.
 
-The bounds come from the charge sharing of the SC CMFB. CC holds the level shift between the
-output common mode and the control node CMC, and in phi1 the refresh capacitor CR, charged to
-VCM - VBP in phi2, is put across it. An error e on CC is thus e CC / (CC + CR) after each phi1.
-Both integrators have CR = CC (5 by 5 um, 53.8 fF, in stage 1 and 3.54 by 3.54 um, 27.7 fF, in
-stage 2, from the kit's MIM formula), so an ideal SC CMFB halves the error each clock. If the
-whole 50 mV landed on CC, it would fall below 1 mV after log2(50) = 5.6, that is 6 clocks, and
-with one real pole at z = 0.5 the decay would have no overshoot. The rows allow 8 clocks and
-10 %. The two extra clocks cover switch charge and the finite gain of the continuous path, and
-10 % is the overshoot of a continuous loop with about 60 degrees of phase margin.
+The earlier decks stepped both outputs through 1 pF instead. That step reaches CMC through CC and
+leaves the charge on CC as it was, so the continuous path removed it in 0.3 to 0.9 clocks and the
+refresh was never exercised. The stage-2 deck passed its rows at tt with the refresh of stage 2
+on the wrong phases (see the planted fault below).
 
-A step at the outputs is the milder case. It leaves the charge on the CMC node unchanged, so the
-continuous path through CC to the gates of the top sources pulls the common mode back within a
-fraction of a clock, and the switched path sees only what is left at the next phi1. The
-schematic runs of ``signoff sim``, one corner at a time, show this.
+The benches sample the difference at the end of each phi2, 185 ns into the clock and just before
+the next refresh, from the step's own clock on. The error e(n) is the n-th sample less the sample
+11 clocks after the first.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Stage-1 step
-     - cm_settle_clocks
-     - cm_overshoot_pct
-     - Stage-2 step
-     - cm_settle_clocks
-     - cm_overshoot_pct
-   * - tt
-     - 50.2 mV
-     - 0.29
-     - 0.001
-     - 50.4 mV
-     - 0.83
-     - 0.004
-   * - ss
-     - 53.6 mV
-     - 0.30
-     - 0.002
-     - 53.5 mV
-     - 0.87
-     - 0.005
-   * - ss_cold
-     - 51.7 mV
-     - 0.29
-     - 0.004
-     - 53.1 mV
-     - 0.82
-     - 0.005
-   * - ff
-     - 49.2 mV
-     - 0.30
-     - 0.002
-     - 49.3 mV
-     - 0.86
-     - 0.005
+   * - Figure
+     - Meaning
+   * - cm_step_mv
+     - e(0), the error held on CC once the continuous loop has answered and before the first
+       refresh
+   * - cm_decay
+     - (e(4) / e(0))^(1/4), the mean ratio per clock over the first four refreshes
+   * - cm_settle_clocks
+     - refresh clocks from e(0) until the sampled error stays below 1 mV, interpolated on a log
+       scale between the last sample at 1 mV or more and the next one
+   * - cm_overshoot_pct
+     - the largest excursion of the waveform past its final value from e(0) on, as a share of
+       e(0)
+   * - cm_wave_clocks
+     - clocks from the step to the last moment at which the waveform is 1 mV or more from its
+       final value, without a row
 
-In stage 1 the common mode is back within 1 mV 57 ns after the step. In stage 2 it returns with a
-time constant of about 15 ns, and the figure is set by a bump of about 1.2 mV at the first phi1
-after the step, which halves at each later phi1.
+A run in which e(0) lies outside 40 to 60 mV, e(4) is not positive, the sampled error has not
+settled by the tenth refresh or the undershoot exceeds the step prints an "out of range" line in
+place of the first four figures, so that its rows fail.
+
+The bounds follow from the charge sharing. CR = CC gives a ratio of 0.5. Parasitic capacitance
+beside CC, between CMC and the outputs, raises it, and parasitic capacitance beside CR lowers it.
+Half a unit on either side gives 1.5/2.5 = 0.6 or 1/2.5 = 0.4, the bounds of cm_decay1 and
+cm_decay2. The extraction of stage 1 adds 16 fF beside CC, 15 % of the two units. An error of 40 to
+60 mV that falls by 0.4 to 0.6 each clock is below 1 mV after ln(e(0) / 1 mV) / ln(1/r) clocks,
+from ln(40)/ln(2.5) = 4.0 to ln(60)/ln(1/0.6) = 8.0, the bounds of cm_settle1 and cm_settle2. The
+refresh alone has one real pole and does not overshoot. The overshoot rows keep their 10 %, what a
+continuous loop with about 60 degrees of phase margin would add, and would show a refresh that
+overcorrects or rings with the summing nodes.
+
+The figures below come from ``signoff sim signoff/gleak.toml BENCH --corner C -j 1`` on the tree of
+commit d8f9308, one run for each bench and corner with four runs at a time on a machine shared
+with other simulations. Stage 1 is simulated from the extraction of gleak_integ1 and stage 2 from
+the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - cm_step_mv
+     - cm_decay
+     - cm_settle_clocks
+     - cm_overshoot_pct
+     - cm_wave_clocks
+     - Time
+   * - cm_step1, tt
+     - 49.44
+     - 0.4966
+     - 5.36
+     - 0.11
+     - 8.97
+     - 38 s
+   * - cm_step1, ss
+     - 49.77
+     - 0.5011
+     - 5.45
+     - 0.08
+     - 8.98
+     - 33 s
+   * - cm_step1, ss_cold
+     - 50.20
+     - 0.4983
+     - 5.40
+     - 0.09
+     - 8.98
+     - 33 s
+   * - cm_step1, ff
+     - 48.10
+     - 0.4972
+     - 5.32
+     - 0.15
+     - 8.97
+     - 34 s
+   * - cm_step2, tt
+     - 48.93
+     - 0.4963
+     - 5.51
+     - 0
+     - 7.96
+     - 32 s
+   * - cm_step2, ss
+     - 48.41
+     - 0.5013
+     - 5.57
+     - 0
+     - 7.97
+     - 33 s
+   * - cm_step2, ss_cold
+     - 48.77
+     - 0.4938
+     - 5.46
+     - 0
+     - 7.96
+     - 32 s
+   * - cm_step2, ff
+     - 48.76
+     - 0.5000
+     - 5.56
+     - 0
+     - 7.97
+     - 32 s
+
+The ratio stays within 0.494 to 0.501 at every corner, 0.1 inside either bound, and the sampled
+error is below 1 mV after 5.3 to 5.6 refreshes, 1.3 clocks above the lower bound and 2.4 below the
+upper one. In the later clocks the ratio falls somewhat below 0.5, and the waveform of stage 1
+passes its final value by 0.04 to 0.07 mV (cm_overshoot_pct 0.08 to 0.15 %).
+
+The waveform itself settles later. At the start of each phi2 the sampling capacitors, reset to
+VCMI in phi1, join the summing nodes, whose common mode had followed the outputs through Cf, and
+the output common mode rises for about 50 ns before the continuous loop takes it back. The rise
+follows the summing nodes' common mode, a second switched state that decays more slowly than the
+refresh. Waveforms of one tt run of each deck were written out before the runs above (stage 1 with
+vkick = 0.1 V and 41 mV on CC). There the rise peaked at 5.5 mV in the third phi2 after the step in
+stage 1 and at 8.8 mV in the second in stage 2, and it then fell by about 0.7 a clock in stage 1
+and 0.6 in stage 2. In stage 2, whose summing nodes were written out too, their common-mode
+difference fell at that rate. In the runs above the last moment 1 mV off lies on this rise, in
+the ninth phi2 after the step in stage 1 and the eighth in stage 2, so the rise sets
+cm_wave_clocks, which has no row for that reason. The phi2 samples lie after it has gone.
+
+The planted fault cmfb_refresh_phases_swapped gives the switches on the CMC side of both refresh
+capacitors of stage 2 each other's phases, XSRC on P2 and XSRB on P1. CR is then charged between
+VBP and the outputs in phi1 and put between VCM and CMC in phi2, which doubles the error each clock
+where it should halve it. In a tt run of the stage-2 deck with the same change made in the
+netlist, the output common mode sat at about 60 mV. The fault is in the stage-2 schematic because
+stage 1 is simulated from its layout, which a schematic change would not reach. On a copy with the
+patch applied, the deck and rows of commit 6c676d7 still passed at tt, with a step of 45.5 mV,
+cm_settle_clocks 0.14 and cm_overshoot_pct 0.001 in 31 s. The present deck, on a copy of commit
+d8f9308 with the patch applied, found no error left on CC at the end of the step's phi2 (under
+3 uV) at tt, ss, ss_cold and ff. It printed none of its figures there, and cm_decay2, cm_settle2
+and cm_overshoot2 failed at every corner, in 32 s a run.
 
 Figures of the CAL, switch, bias and comparator benches
 -------------------------------------------------------
