@@ -93,7 +93,8 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - two equal copies of one integrator, one of them given a charge step on its CMFB control
        node in phi2. The difference of their output common modes at the end of each phi2 is the
        step response.
-     - 33 to 38 s, 32 to 33 s in runs of commit d8f9308, four at a time on a shared machine
+     - 37 to 50 s, 32 to 33 s in runs of commits bd2fe43 and d8f9308, four at a time on a
+       shared machine
 
 The times are the wall time of one run in the CI run of commit 8c4b5dc on a clean clone, with
 the extracted gleak_integ1 and gleak_bias and eight runs sharing the eight cores, except where a
@@ -568,16 +569,17 @@ CC. An error held on CC therefore falls by CC/(CC+CR) at each phi1. Both stages 
 5 um (53.8 fF) in stage 1 and 3.54 by 3.54 um (27.7 fF) in stage 2 from the kit's MIM formula, so
 the error halves each clock.
 
-cm_step1 and cm_step2 each run two equal copies of one integrator, each with its own gleak_bias
-and loads. After 12 clocks of reset the loop runs at zero input with the decisions alternating.
-Four clocks later, 10 ns into phi2, a bench source steps down by vkick and puts charge onto CMC of
-the first copy through a capacitor the size of one CC unit. The second copy has the same
-capacitor from a steady source at the same level, so the difference of the two output common
-modes is the response without the clock ripple that both copies share. The continuous loop holds
-CMC at the level that balances the top sources, so the charge moves onto CC and the outputs rise
-by vkick Cb / (2 CC), which is vkick / 2. Stage 2 takes vkick = 0.1 V. Stage 1 takes 0.12 V
-because its extraction puts another 16 fF between cmc and the outputs. The decks reach the node
-as xdut.cmc, a label of the drawn gleak_integ1 and a net of the gleak_integ2 schematic.
+cm_step1 and cm_step2 each run two equal copies of one integrator, each with its own gleak_bias and
+loads. After 12 clocks of reset the loop runs at zero input with the decisions alternating. Four
+clocks later, 10 ns into phi2, a bench source steps down by vkick and puts charge onto CMC of the
+first copy through a capacitor the size of one CC unit. The second copy has the same capacitor from
+a steady source at the same level, so the difference of the two output common modes is the response
+without the clock ripple that both copies share. The continuous loop holds CMC at the level that
+balances the top sources, so the charge moves onto CC and the outputs rise by vkick Cb / (2 CC),
+which is vkick / 2. Stage 2 takes vkick = 0.1 V. Stage 1 takes 0.11 V because its extraction puts
+another 16 fF between cmc and the outputs, which leaves about 45 mV on the extraction and 54 mV on
+the schematic (scaled from a schematic run at tt with 0.12 V). The decks reach the node as
+xdut.cmc, a label of the drawn gleak_integ1 and a net of the gleak_integ2 schematic.
 
 The earlier decks stepped both outputs through 1 pF instead. That step reaches CMC through CC and
 leaves the charge on CC as it was, so the continuous path removed it in 0.3 to 0.9 clocks and the
@@ -622,9 +624,10 @@ refresh alone has one real pole and does not overshoot. The overshoot rows keep 
 continuous loop with about 60 degrees of phase margin would add, and would show a refresh that
 overcorrects or rings with the summing nodes.
 
-The figures below come from ``signoff sim signoff/gleak.toml BENCH --corner C -j 1`` on the tree of
-commit d8f9308, one run for each bench and corner with four runs at a time on a machine shared
-with other simulations. Stage 1 is simulated from the extraction of gleak_integ1 and stage 2 from
+The figures below come from ``signoff sim signoff/gleak.toml BENCH --corner C -j 1``, one run for
+each bench and corner with four runs at a time on a machine shared with other simulations,
+cm_step1 on the tree of commit bd2fe43 and cm_step2 on that of d8f9308, whose stage-2 deck and
+rows are the same. Stage 1 is simulated from the extraction of gleak_integ1 and stage 2 from
 the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
 
 .. list-table::
@@ -638,33 +641,33 @@ the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
      - cm_wave_clocks
      - Time
    * - cm_step1, tt
-     - 49.44
+     - 45.32
      - 0.4966
-     - 5.36
+     - 5.26
      - 0.11
-     - 8.97
-     - 38 s
+     - 7.99
+     - 46 s
    * - cm_step1, ss
-     - 49.77
-     - 0.5011
-     - 5.45
+     - 45.65
+     - 0.5010
+     - 5.34
      - 0.08
-     - 8.98
-     - 33 s
-   * - cm_step1, ss_cold
-     - 50.20
-     - 0.4983
-     - 5.40
-     - 0.09
-     - 8.98
-     - 33 s
-   * - cm_step1, ff
-     - 48.10
-     - 0.4972
-     - 5.32
-     - 0.15
      - 8.97
-     - 34 s
+     - 37 s
+   * - cm_step1, ss_cold
+     - 46.02
+     - 0.4983
+     - 5.30
+     - 0.09
+     - 8.97
+     - 42 s
+   * - cm_step1, ff
+     - 44.09
+     - 0.4972
+     - 5.22
+     - 0.15
+     - 7.99
+     - 50 s
    * - cm_step2, tt
      - 48.93
      - 0.4963
@@ -695,21 +698,21 @@ the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
      - 32 s
 
 The ratio stays within 0.494 to 0.501 at every corner, 0.1 inside either bound, and the sampled
-error is below 1 mV after 5.3 to 5.6 refreshes, 1.3 clocks above the lower bound and 2.4 below the
+error is below 1 mV after 5.2 to 5.6 refreshes, 1.2 clocks above the lower bound and 2.4 below the
 upper one. In the later clocks the ratio falls somewhat below 0.5, and the waveform of stage 1
 passes its final value by 0.04 to 0.07 mV (cm_overshoot_pct 0.08 to 0.15 %).
 
-The waveform itself settles later. At the start of each phi2 the sampling capacitors, reset to
-VCMI in phi1, join the summing nodes, whose common mode had followed the outputs through Cf, and
-the output common mode rises for about 50 ns before the continuous loop takes it back. The rise
-follows the summing nodes' common mode, a second switched state that decays more slowly than the
-refresh. Waveforms of one tt run of each deck were written out before the runs above (stage 1 with
-vkick = 0.1 V and 41 mV on CC). There the rise peaked at 5.5 mV in the third phi2 after the step in
-stage 1 and at 8.8 mV in the second in stage 2, and it then fell by about 0.7 a clock in stage 1
-and 0.6 in stage 2. In stage 2, whose summing nodes were written out too, their common-mode
-difference fell at that rate. In the runs above the last moment 1 mV off lies on this rise, in
-the ninth phi2 after the step in stage 1 and the eighth in stage 2, so the rise sets
-cm_wave_clocks, which has no row for that reason. The phi2 samples lie after it has gone.
+The waveform itself settles later. At the start of each phi2 the sampling capacitors, reset to VCMI
+in phi1, join the summing nodes, whose common mode had followed the outputs through Cf, and the
+output common mode rises for about 50 ns before the continuous loop takes it back. The rise follows
+the summing nodes' common mode, a second switched state that decays more slowly than the refresh.
+Waveforms of one tt run of each deck were written out before the runs above (stage 1 with vkick =
+0.1 V and 41 mV on CC, stage 2 as above). There the rise peaked at 5.5 mV in the third phi2 after
+the step in stage 1 and at 8.8 mV in the second in stage 2, and it then fell by about 0.7 a clock
+in stage 1 and 0.6 in stage 2. In stage 2, whose summing nodes were written out too, their
+common-mode difference fell at that rate. In the runs above the last moment 1 mV off lies on this
+rise, in the eighth or ninth phi2 after the step, so the rise sets cm_wave_clocks, which has no row
+for that reason. The phi2 samples lie after it has gone.
 
 The planted fault cmfb_refresh_phases_swapped gives the switches on the CMC side of both refresh
 capacitors of stage 2 each other's phases, XSRC on P2 and XSRB on P1. CR is then charged between
