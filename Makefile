@@ -7,9 +7,23 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean packages
 
 all: netlists layout
+
+# Debian packages that the make targets use; a target that needs more appends them
+PACKAGES := make tcl tcl8.6 tcllib gawk gnuplot-nox
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+packages:
+	@missing=$$(for package in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q '^install ok installed' || echo $$package; \
+	done); \
+	if [ -n "$$missing" ]; then \
+	  echo "installing" $$missing; \
+	  $(SUDO) apt-get update -qq && \
+	  $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null; \
+	fi
 
 netlists: $(NETLISTS) build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
@@ -37,7 +51,8 @@ build/kit/%.spice: $(KITLIB)
 PICTURE_AREA := -4950 -2800 1900 800
 
 .PHONY: pictures
-pictures: doc/gleak_integ1_schematic.png
+pictures: PACKAGES += librsvg2-bin imagemagick
+pictures: packages doc/gleak_integ1_schematic.png
 
 doc/gleak_integ1_schematic.png: xschem/gleak_integ1.sch
 	@mkdir -p build/pictures $(HOME)/.xschem
@@ -48,17 +63,17 @@ doc/gleak_integ1_schematic.png: xschem/gleak_integ1.sch
 # tests of the measurement scripts
 .PHONY: test typ corners model cal core layout layout-plot flow
 
-test:
+test: packages
 	tclsh tests/run.tcl
 
 # whole modulator at tt, three DC inputs
-typ: netlists
+typ: packages netlists layout
 	signoff sim $(CONFIG) modulator --corner tt --at vin=-0.5,0,0.5
 
 # the same at one corner, with the stability, settling and wake-up benches
 CORNER_BENCHES := ota1_gain integ1_step integ1_loop integ2_loop startup
 
-corners: netlists
+corners: packages netlists layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at vin=-0.5,0,0.5
 	for bench in $(CORNER_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -67,18 +82,18 @@ corners: netlists
 # model parameters from block runs at one corner, with their sources
 MODEL_OUT = build/model_$(CORNER)
 
-model: netlists layout
+model: packages netlists layout
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out $(MODEL_OUT)
 	@cat $(MODEL_OUT)/spec/model/$(CORNER)/command.log
 
 # calibration and the tone test on the model at one corner
 CAL_OUT = build/cal_$(CORNER)
 
-cal: netlists layout
+cal: packages netlists layout
 	signoff sim $(CONFIG) cal --corner $(CORNER) -j 1 --out $(CAL_OUT)
 
 # stock OpenROAD flow of the calibration engine, judged by its bench
-flow:
+flow: packages netlists layout
 	signoff sim $(CONFIG) flow --corner tt --out build/sim_flow
 
 # drawn cells; a generator prints every box, so its output goes to a log
@@ -96,7 +111,7 @@ layout:
 	  test -s build/layout/$$cell.gds || exit 1; \
 	done
 
-core: netlists layout
+core: packages netlists layout
 	signoff run -j 2 signoff/gleak_integ1.toml
 
 layout-plot: doc/gleak_integ1_layout.png
@@ -109,12 +124,12 @@ CROSSINGS := ff_cold,ff_hot_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := ota1_gain integ1_step integ1_loop integ2_loop comp clkgen bias_settle
 
 .PHONY: crossings
-crossings: netlists layout
+crossings: packages netlists layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
 # calibration engine around the model, in Icarus
 .PHONY: logic
-logic:
+logic: packages
 	tclsh tb/logic.tcl build/logic
 
 # spec table of a sign-off run into doc/record; by default the last `signoff run signoff/gleak.toml`
@@ -125,10 +140,10 @@ COMMIT ?= HEAD
 
 .PHONY: record datasheet plots plot-pictures cal-records
 
-record:
+record: packages
 	tclsh doc/record.tcl $(RUN) $(COMMIT) doc/record
 
-datasheet:
+datasheet: packages
 	tclsh doc/datasheet.tcl doc/datasheet.rst
 
 # model plots, from records that the cal bench on the model is to write into CAL_RECORDS:
@@ -150,7 +165,7 @@ cal-records:
 plots: cal-records
 	$(MAKE) plot-pictures
 
-plot-pictures: $(PLOTS)/spectrum.png $(PLOTS)/sndr.png $(PLOTS)/k_trace.png
+plot-pictures: packages $(PLOTS)/spectrum.png $(PLOTS)/sndr.png $(PLOTS)/k_trace.png
 	tclsh doc/plots.tcl stamp $(PLOTS)/run.txt "make plots CAL_RECORDS=$(CAL_RECORDS)"
 
 $(CAL_RECORDS)/%.txt:
