@@ -80,9 +80,11 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - EN rises one clock after the clock starts, with RST high for 40 clocks
      - 209 to 237 s
    * - powerdown
-     - idd_ua
-     - 3 us transient with EN low and CLK held low, current averaged over the last 1 us
-     - 6 s
+     - idd_ua, vcm_ua, vcmi_ua, vrefp_ua, vrefn_ua, ibias_ua, ibias_v
+     - 3 us transient with EN low, RST high as gleak_digital holds it, and CLK held low. VDD
+       current and the current into each reference, common-mode and bias pin (through a
+       zero-volt source at the pin) averaged over the last 1 us
+     - 5 s
    * - cal_dither
      - dither_agree_pct, cal_input_error_fs, cal_constant_error_fs, ones1_density
      - CAL high from one clock before RST falls, DITH from a seeded random source, -0.5 or

@@ -232,8 +232,7 @@ Review of the built specification
 
 The whole that met the specification (model, calibration engine, flow, datasheet and drawn
 stage-1 core) was reviewed once more after its sign-off run. The failing cases below come from
-that reading and from runs of the landed cal testbench at other OTA offsets. E4, E6 and E7 are
-not repaired yet.
+that reading and from runs of the landed cal testbench at other OTA offsets.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +282,13 @@ not repaired yet.
      - The common-mode step rows cannot fail, because the step never reaches the switched-capacitor
        refresh.
      - major
-     - Not repaired yet.
-     - None yet.
+     - cm_step1 and cm_step2 put a charge step on the CMFB control node, so that the error sits
+       on CC and only the refresh removes it. The error is sampled before each refresh, and its
+       decay ratio is printed beside the settling (doc/benches.rst).
+     - Own rows cm_decay1 and cm_decay2 (0.4 to 0.6, from CC/(CC+CR) = 0.5 with half a unit of
+       parasitics either side) and cm_settle1 and cm_settle2 (4 to 8 clocks from that ratio) at
+       every corner. The planted fault cmfb_refresh_phases_swapped (stage-2 refresh switches on
+       the CMFB side on each other's phases) passes the old bench and fails cm_settle2.
    * - E5
      - The model's wake-up row at -0.5 FS repeated the +0.5 FS row, since the model holds v1 at
        zero under RST.
@@ -294,14 +298,25 @@ not repaired yet.
    * - E6
      - The power-down bench held RST low, a state the logic never leaves the modulator in.
      - minor
-     - Not repaired yet.
-     - None yet.
+     - The bench holds RST high with EN low, as gleak_digital holds rst_int, and reads the
+       current into each reference, common-mode and bias pin through a zero-volt source.
+     - powerdown_current (ff) unchanged, and own rows at every corner: powerdown_vcm,
+       powerdown_vcmi, powerdown_vrefp and powerdown_vrefn within +-0.1 uA, powerdown_ibias
+       9.5 to 10.5 uA and powerdown_ibias_level at most 1 V.
    * - E7
      - At ff, 1.7 V, 105 C the stage-1 gain on its last chord is 41.25 dB, and at ff, 1.9 V,
        -40 C both output common modes sit 27 to 29 mV above VCM.
      - major
-     - Not repaired yet.
-     - Both cases stand in signoff/pending.
+     - The NMOS sinks, in 5 um fingers, mirrored a 2 um bias device, so their ratio moved by
+       +-5 % over the corners and set most of a 43 mV spread of the common mode. The bias now
+       mirrors through a 5 um finger (MN1, 25 uA) and PMOS units of the OTAs' finger and
+       cascode length, MP2 at 2/1.5 raises VBPC for the PMOS cascodes' headroom at 1.7 V, and
+       the top sources narrow to 16.5/1 and 8.25/1 to centre the common mode
+       (doc/failures/range_gain_and_common_mode.rst).
+     - Own rows at the crossings on the ff corner: ota1_gain_fast_low (1.7 V), integ1_cm_fast_cold,
+       integ1_cm_clocked_fast_cold and integ2_cm_fast_cold (-40 C). make crossings reruns the
+       crossings table (doc/crossings.rst). The gain over mismatch at ss, found on the way, is
+       own row ota1_gain_mismatch_slow, pending with its three attempts.
    * - E8
      - doc/plots.tcl measured SNDR with its own window and peak search, and the 3 sigma offset
        of the cal bench was typed in.

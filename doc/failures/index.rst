@@ -71,3 +71,9 @@ whose figures come from the logs of the stock OpenROAD flow.
        logs and waveforms
    * - flow_pin_access_time
      - flow, through flow/run.tcl
+   * - range_gain_and_common_mode
+     - ota1_gain, integ1_loop and integ2_loop at the four corners and the four crossings, run in
+       ngspice outside signoff on edited extractions, then signoff sim of the block benches
+   * - ota_gain_mismatch_slow
+     - ota1_gain with 30 mismatch samples at ss and ff, run in ngspice outside signoff on edited
+       extractions

@@ -133,10 +133,26 @@ The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed o
 means that everything that failed is listed in `signoff/pending`, which also lists every part of
 the specification that is not built yet.
 
+## Quick start
+
+On a design machine of this kind (Debian, with the SKY130 PDK under `PDK_ROOT`, the EDA tools
+listed below and `signoff` on the path), from a fresh clone:
+
+```sh
+make test    # tests of the measurement scripts, about 1 minute
+make typ     # the whole modulator on transistors at tt, three DC inputs, about 4 minutes on 3 cores
+```
+
+Each first runs `make packages`, which installs the Debian packages that the make targets use
+(through sudo when not run as root), and `make typ` then netlists the schematics and draws the
+stage-1 integrator and the bias generator into build/. `make typ` prints each row it judges, and
+its run folders are in build/signoff.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
+| `make packages` | installs the missing Debian packages that the make targets use, which every target and `.ci/run` call first |
 | `make test` | tests of the measurement scripts (the test command) |
 | `make logic` | the logic bench of the calibration engine around the model, in Icarus (doc/logic.rst) |
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
