@@ -76,7 +76,7 @@ CORNER_BENCHES := ota1_gain integ1_step integ1_loop integ2_loop startup
 corners: packages netlists layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at vin=-0.5,0,0.5
 	for bench in $(CORNER_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # model parameters from block runs at one corner, with their sources

@@ -47,11 +47,9 @@ at 1.7 V and -40 C is the ss_cold corner of every sign-off run.
 Results
 -------
 
-Figures from the run of ``make crossings`` on commit "Bias layout keeps the schematic's finger
-widths", 2026-12-21, except the comparator rows, which come from ``signoff sim
-benches/crossings.toml comp`` at the same four crossings after the comparator was resized for
-its offset (failure note "Comparator offset over mismatch"). Limits are the specification's for
-the first four rows and the project's own for the rest. Misses are in bold.
+Figures from ``make crossings`` in a fresh clone of commit b2dc0df, 2026-12-21, on the extracted
+gleak_integ1 and gleak_bias and the schematics of the other cells. Limits are the
+specification's for the first four rows and the project's own for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -64,52 +62,52 @@ the first four rows and the project's own for the rest. Misses are in bold.
      - ff_rc_high
    * - gleak_integ1, smallest gain chord over +-0.6 V (extracted)
      - >= 42 dB
-     - 47.48
-     - **41.25**
-     - 43.23
-     - 44.45
+     - 47.42
+     - 43.24
+     - 44.65
+     - 44.14
    * - gleak_integ1, settling to 0.1 % (extracted)
      - <= 85 ns
-     - 35.7
-     - 46.8
-     - 45.9
-     - 54.5
+     - 34.9
+     - 45.3
+     - 43.2
+     - 53.0
    * - gleak_integ1, phase margin (extracted)
      - >= 60 deg
-     - 88.0
-     - 89.0
-     - 91.0
-     - 90.0
+     - 88.1
+     - 89.2
+     - 91.4
+     - 90.1
    * - gleak_integ2, phase margin
      - >= 60 deg
-     - 93.8
-     - 95.2
-     - 97.7
-     - 94.4
+     - 93.9
+     - 95.3
+     - 98.2
+     - 94.5
    * - gleak_integ1, output common mode less VCM, RST high (extracted)
      - +-25 mV
-     - **27.4**
-     - 8.0
-     - -14.1
-     - 12.1
+     - 14.8
+     - -5.8
+     - -11.1
+     - -1.3
    * - gleak_integ1, output common mode less VCM, integrating (extracted)
      - +-25 mV
-     - 24.2
-     - 9.9
-     - -16.2
-     - 16.1
+     - 11.9
+     - -3.9
+     - -13.5
+     - 2.7
    * - gleak_integ2, output common mode less VCM, RST high
      - +-25 mV
-     - **28.6**
-     - 2.8
-     - -8.6
-     - 3.2
+     - 15.6
+     - -13.1
+     - -11.0
+     - -12.2
    * - gleak_comp, decision time for 1 mV
      - <= 5 ns
-     - 0.57
+     - 0.56
      - 0.74
      - 0.99
-     - 0.66
+     - 0.65
    * - gleak_comp, dither with DITH high and low
      - 0.16 to 0.24 FS
      - 0.191, 0.191
@@ -142,10 +140,10 @@ the first four rows and the project's own for the rest. Misses are in bold.
      - 1.92
    * - gleak_bias, outputs to 10 mV from EN
      - <= 1 us
-     - 0.096
-     - 0.103
-     - 0.128
+     - 0.109
+     - 0.099
      - 0.107
+     - 0.098
 
 Cases
 -----
@@ -155,8 +153,11 @@ on the two extremes (0.93 ns, see the failure note "Clock generator early phase 
 -40 C"). It now clears both ends with about 2.5 % to spare, and the fast-cold case is held by
 the rows clk_*_fast_cold of the sign-off configuration.
 
-The stage-1 gain misses 42 dB at ff_hot_low on the chord at the end of the range. With 1.7 V at
-the fast corner and 105 C the output reaches 1.2 V with less headroom for the PMOS cascode and
-top source than at 1.9 V, while the mid-range gain stays at 45.8 dB. Both output common modes
-sit 2 to 4 mV beyond their +-25 mV band at ff_cold. These three cases are not mended yet and are
-listed in signoff/pending.
+The stage-1 gain missed 42 dB at ff_hot_low (41.25 dB) and both output common modes sat 27.4
+and 28.6 mV above VCM at ff_cold, in the run before the range was repaired. The sinks' 5 um
+fingers mirrored a 2 um bias device, whose ratio to them moved with the corner, and VBPC left the
+PMOS cascodes 0.1 V at 1.7 V and 105 C. The bias generator now mirrors through devices of the
+OTAs' finger widths, VBPC sits higher, and the top sources are narrower (failure note "Stage-1
+gain at ff and 1.7 V, and both output common modes at ff and -40 C"). The cases are held by the
+rows ota1_gain_fast_low (ff at 1.7 V) and integ1_cm_fast_cold, integ1_cm_clocked_fast_cold and
+integ2_cm_fast_cold (ff at -40 C) of the sign-off configuration.

@@ -62,8 +62,8 @@ Ports
      - correction coefficient, signed, LSB 2^-16
    * - offset
      - out
-     - 12
-     - input-referred offset estimate, signed, LSB 2^-16
+     - 13
+     - input-referred offset estimate, signed, LSB 2^-16, +-50 mV
    * - dout
      - out
      - 20
@@ -172,7 +172,9 @@ ramp_sum the running sum of ramp, which weights the first half from 2048 down to
 of the window ramp_sum becomes 2048 ramp - ramp_sum, which turns those weights into 0 up to 2047,
 and ramp restarts, so that the second half is weighted from 2048 down to 1. ramp is 31 bits and
 ramp_sum 42 bits wide. C0 is the localparam CAL_INPUT, 365 in LSB 2^-16 (0.0055695 FS), the nominal
-c0 at tt. The result is rounded to the LSB, saturated to 12 bits and held from the last clock of
+c0 at tt. The result is rounded to the LSB, saturated to 13 bits (+-0.0625 FS, +-50 mV, which
+leaves room past 3 sigma of offset plus the CAL imbalance that the cal bench sweeps) and held
+from the last clock of
 cal until en falls. Once ready is high, dout is Yc less the estimate. bypass holds offset at 0, so
 dout is then the raw output Y.
 
@@ -186,8 +188,8 @@ leak, leak1 = leak1_edge = mu. The seed sets the idle clocks between reset and w
 seeds 1 to 10), which moves the dither sequence, because the ideal set has no noise for the model's
 seed to act on. The bench runs one case with bypass at mu = 4e-3, ten seeds at each of
 mu = 5e-4, 1e-3, 4e-3 and 2e-2, and two seeds at each of eight input offsets at mu = 4e-3
-(+-0.48 mV, +-3 mV, +-13.7 mV and +-40 mV, the last pair past the offset word's range of
-+-25 mV).
+(+-0.48 mV, +-3 mV, +-13.7 mV and +-64 mV, the last pair past the offset word's range of
++-50 mV).
 
 Each case checks the following:
 
@@ -247,7 +249,7 @@ of ``signoff run signoff/gleak.toml``). The 57 runs took 24 s, one vvp at a time
      - 0.00058
 
 The offset estimate came within 6 LSB (0.07 mV) of the model's loop input less C0 at every offset
-inside its range, read 2047 and -2048 at +-40 mV, and equalled the testbench's own computation on
+inside its range, read 4095 and -4096 at +-64 mV, and equalled the testbench's own computation on
 every run. failures = 0 and reset_unknowns = 0. k sits 1e-4 to 3e-4 below mu on this ideal set, a
 bias of the filtered signals. Before the low-pass sections were narrowed the largest abs(k - mu)
 was 0.00044, 0.00042, 0.00043 and 0.00254 at the four leaks (commit da8a89b).

@@ -13,7 +13,7 @@ module gleak_digital (
     output logic               dith,
     output logic               ready,
     output logic signed [11:0] k,
-    output logic signed [11:0] offset,
+    output logic signed [12:0] offset,
     output logic signed [19:0] dout
 );
 
@@ -28,6 +28,8 @@ module gleak_digital (
     localparam int MEAN_WIDTH = 42;
     localparam int WORD_MAX = 2 ** 11 - 1;
     localparam int WORD_MIN = -(2 ** 11);
+    localparam int OFFSET_MAX = 2 ** 12 - 1;
+    localparam int OFFSET_MIN = -(2 ** 12);
 
     // nominal CAL imbalance Ccal (VREFP - VCM) / (Cs1 FS) at tt, LSB 2^-16
     localparam int CAL_INPUT = 365;
@@ -145,7 +147,7 @@ module gleak_digital (
     logic signed [RAMP_WIDTH-1:0] ramp, ramp_next;
     logic signed [MEAN_WIDTH-1:0] ramp_sum, ramp_sum_next;
     logic signed [MEAN_WIDTH-1:0] mean_rounded;
-    logic signed [11:0] offset_held;
+    logic signed [12:0] offset_held;
 
     assign window = cal && cal_count[12];
     assign midpoint = cal_count[11:0] == 12'h800;
@@ -153,7 +155,7 @@ module gleak_digital (
     assign ramp_sum_next = midpoint ? (MEAN_WIDTH'(ramp) <<< 11) - ramp_sum + MEAN_WIDTH'(y_corrected)
                                     : ramp_sum + MEAN_WIDTH'(ramp_next);
     assign mean_rounded = (ramp_sum_next + MEAN_WIDTH'(2 ** 21)) >>> 22;
-    assign offset = bypass ? 12'sd0 : offset_held;
+    assign offset = bypass ? 13'sd0 : offset_held;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
@@ -166,12 +168,12 @@ module gleak_digital (
                 ramp_sum <= ramp_sum_next;
             end
             if (cal_last) begin
-                if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) > MEAN_WIDTH'(WORD_MAX))
-                    offset_held <= 12'(WORD_MAX);
-                else if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) < MEAN_WIDTH'(WORD_MIN))
-                    offset_held <= 12'(WORD_MIN);
+                if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) > MEAN_WIDTH'(OFFSET_MAX))
+                    offset_held <= 13'(OFFSET_MAX);
+                else if (mean_rounded - MEAN_WIDTH'(CAL_INPUT) < MEAN_WIDTH'(OFFSET_MIN))
+                    offset_held <= 13'(OFFSET_MIN);
                 else
-                    offset_held <= 12'(mean_rounded - MEAN_WIDTH'(CAL_INPUT));
+                    offset_held <= 13'(mean_rounded - MEAN_WIDTH'(CAL_INPUT));
             end
         end
     end

@@ -12,7 +12,8 @@ module cal_tb;
     string out_path, trace_path;
     logic clk, rst_n, wake, bypass;
     wire en, rst_int, cal, dith, ready, y1, y2;
-    wire signed [11:0] k, offset;
+    wire signed [11:0] k;
+    wire signed [12:0] offset;
     wire signed [19:0] dout;
 
     gleak_model model (

@@ -6,7 +6,7 @@ namespace eval logic {
     variable leaks {5e-4 1e-3 4e-3 2e-2}
     variable seeds {1 2 3 4 5 6 7 8 9 10}
     variable least_share 0.8
-    variable offsets {-0.05 -0.0171 -0.00375 -0.0006 0.0006 0.00375 0.0171 0.05}
+    variable offsets {-0.08 -0.0171 -0.00375 -0.0006 0.0006 0.00375 0.0171 0.08}
     variable offset_leak 4e-3
     variable offset_seeds {1 2}
     variable fields {mu seed bypass cal_clocks k_lsb k_fs offset_lsb offset_expected_fs landed

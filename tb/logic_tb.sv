@@ -9,6 +9,8 @@ module logic_tb;
     localparam int WINDOW_START = CAL_LIMIT / 2;
     localparam int WORD_MAX = 2047;
     localparam int WORD_MIN = -2048;
+    localparam int OFFSET_MAX = 4095;
+    localparam int OFFSET_MIN = -4096;
 
     // stimulus
     logic clk = 1'b0;
@@ -18,7 +20,8 @@ module logic_tb;
     logic bypass = 1'b0;
 
     logic en, rst_int, cal, dith, ready;
-    logic signed [11:0] k, offset;
+    logic signed [11:0] k;
+    logic signed [12:0] offset;
     logic signed [19:0] dout;
     logic y1, y2;
 
@@ -66,7 +69,7 @@ module logic_tb;
     logic y1_taken [0:3];
     logic y2_taken [0:3];
     logic signed [11:0] k_taken [0:3];
-    logic signed [11:0] offset_taken;
+    logic signed [12:0] offset_taken;
     logic ready_taken;
 
     // offset estimate recomputed here: Yc as dout takes it, weighted by a triangle over the
@@ -103,8 +106,8 @@ module logic_tb;
             if (cal_edges == CAL_LIMIT - 1) begin
                 offset_reference = (weighted + 2 ** 21) >>> 22;
                 offset_reference -= dut.CAL_INPUT;
-                if (offset_reference > WORD_MAX) offset_reference = WORD_MAX;
-                if (offset_reference < WORD_MIN) offset_reference = WORD_MIN;
+                if (offset_reference > OFFSET_MAX) offset_reference = OFFSET_MAX;
+                if (offset_reference < OFFSET_MIN) offset_reference = OFFSET_MIN;
             end
             cal_edges++;
         end
@@ -115,7 +118,8 @@ module logic_tb;
     integer wake_cycle = -1, en_rise = -1, rst_fall = -1, cal_rise = -1, cal_fall = -1;
     integer ready_rise = -1;
     integer dither_high = 0, dither_clocks = 0;
-    logic signed [11:0] k_final, offset_final;
+    logic signed [11:0] k_final;
+    logic signed [12:0] offset_final;
     logic en_before = 1'b0, rst_before = 1'b1, cal_before = 1'b0, ready_before = 1'b0;
 
     always @(negedge clk) if (awake) begin
@@ -161,7 +165,7 @@ module logic_tb;
             fail("k moved after ready");
         if (ready && offset !== offset_final)
             fail("offset moved after ready");
-        if (!ready && offset !== 12'sd0)
+        if (!ready && offset !== 13'sd0)
             fail("offset away from 0 before ready");
 
         en_before = en;
@@ -263,10 +267,10 @@ module logic_tb;
         // offset: the arithmetic exactly, and the loop input less the nominal imbalance within
         // 0.3 mV, clamped to the word as the logic clamps it
         offset_expected = modulator.offset1 + modulator.cal_input - dut.CAL_INPUT / 65536.0;
-        if (offset_expected > WORD_MAX / 65536.0) offset_expected = WORD_MAX / 65536.0;
-        if (offset_expected < WORD_MIN / 65536.0) offset_expected = WORD_MIN / 65536.0;
+        if (offset_expected > OFFSET_MAX / 65536.0) offset_expected = OFFSET_MAX / 65536.0;
+        if (offset_expected < OFFSET_MIN / 65536.0) offset_expected = OFFSET_MIN / 65536.0;
         if (bypass) begin
-            if (offset_final !== 12'sd0)
+            if (offset_final !== 13'sd0)
                 fail($sformatf("offset %0d in bypass", offset_final));
         end else begin
             if (offset_final !== offset_reference)

@@ -157,7 +157,7 @@ its run folders are in build/signoff.
 | `make logic` | the logic bench of the calibration engine around the model, in Icarus (doc/logic.rst) |
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
-| `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches |
+| `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches without mismatch |
 | `make layout` | draws the stage-1 integrator and the bias generator into build/layout with Magic |
 | `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
