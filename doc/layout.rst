@@ -79,7 +79,7 @@ Bias generator
 
 ``layout/gleak_bias.tcl`` carries the integrator script's row, channel and spine router without
 the capacitor and shield handling, and its own tables of devices, dummies and rows. The cell is
-33.3 um wide and 74.7 um tall (2,485 um²), with every spine on the left edge. Rows, from the
+33.2 um wide and 78.7 um tall (2,613 um²), with every spine on the left edge. Rows, from the
 bottom:
 
 .. list-table::
@@ -98,11 +98,14 @@ bottom:
    * - 5
      - PMOS cascodes MP1C and MP3C between dummies
 
-MIN, MN1 and MN2 sit side by side between dummies of the same size, and so do MP1 and MP3, and
-MP1C and MP3C. Each keeps the single finger of the schematic (2 um, 4 um and 16 um wide), because
-the kit's models are binned by finger width: a first draw that split them into narrower pieces
-for a common centroid passed LVS but moved both output common modes by up to 68 mV (failure note
-"Drawn bias generator shifting both output common modes"). MN3 and MP2 have no partner in the
+MIN, MN1 and MN2 sit side by side between dummies, and so do MP1 and MP3, and MP1C and MP3C.
+Each keeps the finger width of the schematic, because the kit's models are binned by finger
+width: a first draw that split them into narrower pieces for a common centroid passed LVS but
+moved both output common modes by up to 68 mV (failure note "Drawn bias generator shifting both
+output common modes"). MN1 is one 5 um finger, MP1 two and MP1C four 5 um fingers (MP1C at
+L = 0.5 um), the fingers of the OTAs' sinks, tail, top sources and PMOS cascodes that they set,
+while MIN and MN2 keep 2 um and MP3 and MP3C 4 um and 16 um (failure note "Stage-1 gain at ff
+and 1.7 V, and both output common modes at ff and -40 C"). MN3 and MP2 have no partner in the
 cell and sit at the row ends. Each device carries the generator's tap ring, on VSS for NMOS and
 on VDD for PMOS, so the cell needs no outside tap and VSS is its only ground. The 8 ports are
 labelled on their metal2 spines in the top cell.
@@ -116,7 +119,7 @@ both drawn cells in every bench that uses them.
 Results
 -------
 
-From the CI run of commit 19f0983 on a clean clone (``signoff run signoff/gleak_integ1.toml``,
+From ``make core`` in a fresh clone of commit b2dc0df (``signoff run signoff/gleak_integ1.toml``,
 SIGNOFF PASS), on the extracted layouts of both cells:
 
 .. list-table::
@@ -132,20 +135,20 @@ SIGNOFF PASS), on the extracted layouts of both cells:
      - match
      - match
    * - pex (Magic, capacitance only)
-     - 2774 fF of wiring
-     - 196 fF of wiring
+     - 2772 fF of wiring
+     - 211 fF of wiring
    * - area
-     - 63,194 um²
-     - 2,480 um²
+     - 63,173 um²
+     - 2,613 um²
    * - integ1_step, settling to 0.1 % (limit 85 ns)
-     - 44.3 ns (tt), 55.2 ns (ss), 43.9 ns (ss_cold), 45.4 ns (ff)
+     - 42.4 ns (tt), 51.8 ns (ss), 40.6 ns (ss_cold), 44.2 ns (ff)
      -
    * - fault layout_dummy_on_summing
      - caught by lvs
      -
 
-The checks took 16 s (drc), 4 s (lvs), 4 s (pex), 72 s (the step bench at four corners) and 9 s
-(the fault).
+The checks took 10 s (drc), 2 s (lvs), 2 s (pex), 76 s (the step bench at four corners) and 5 s
+(the fault), with two jobs at a time on a machine running other simulations.
 
 From ``signoff extract signoff/gleak_integ1.toml gleak_integ1``, the summing nodes carry about
 200 fF of wiring each, of which 95 fF is the fringe between each Cf1 group's plates and so adds

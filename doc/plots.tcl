@@ -145,7 +145,13 @@ proc plots::write_rows {path header rows} {
 proc plots::stamp {path command} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set commit [exec git -C $root rev-parse HEAD]
-    set changed [exec git -C $root status --porcelain --untracked-files=no]
+    # the pictures beside the stamp are this run's own output, so they do not count as changes
+    set folder [file dirname [file normalize $path]]
+    set outputs [string range $folder [string length $root]+1 end]
+    if {$outputs eq ""} {
+        set outputs .
+    }
+    set changed [exec git -C $root status --porcelain --untracked-files=no -- . ":(exclude)$outputs"]
     set fh [open $path w]
     puts $fh "commit: $commit"
     puts $fh "date: [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"

@@ -41,9 +41,7 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pad_ties.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
-# global routing has found every pin's access points, and nothing is placed after it, so the
-# router takes them from the database instead of spending two minutes on them again
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 

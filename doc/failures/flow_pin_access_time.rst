@@ -27,3 +27,9 @@ no time on pin access in detailed routing and routed with no violation, but stil
 of commit 73c0325, with the offset estimate added (5,297 cells), the same flow took 311 s with
 every other bench running beside it, within the 6 minutes, so the time is no longer on the
 pending list. Machines of this kind differ by up to three times in speed.
+
+The shortcut did not last. With the offset estimate widened to 13 bits, antenna repair put a
+diode on net acc[7] after global routing, whose access points were then missing, and the
+detailed router stopped at DRT-0218 ("Guide is not connected to design for net acc[7]") in the
+sign-off run of commit eb21390. -no_pin_access is gone, so the router finds the access points
+again, for any cell that antenna repair adds.

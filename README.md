@@ -139,14 +139,15 @@ On a design machine of this kind (Debian, with the SKY130 PDK under `PDK_ROOT`, 
 listed below and `signoff` on the path), from a fresh clone:
 
 ```sh
-make test    # tests of the measurement scripts, about 1 minute
-make typ     # the whole modulator on transistors at tt, three DC inputs, about 4 minutes on 3 cores
+make test    # tests of the measurement scripts
+make typ     # the whole modulator on transistors at tt, three DC inputs
 ```
 
 Each first runs `make packages`, which installs the Debian packages that the make targets use
 (through sudo when not run as root), and `make typ` then netlists the schematics and draws the
 stage-1 integrator and the bias generator into build/. `make typ` prints each row it judges, and
-its run folders are in build/signoff.
+its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an empty HOME,
+`make test` took 17 s and `make typ` 525 s, on a machine of this kind busy with a sign-off run.
 
 ## Commands
 
@@ -168,7 +169,7 @@ its run folders are in build/signoff.
 | `make flow` | the stock OpenROAD flow of gleak_digital on sky130hd, with its violation and slack figures (doc/flow.rst) |
 | `make plots` | the cal bench at ss, then the k trace and the tone at twelve levels on its parameters, drawn into doc/plots with gnuplot; the -6 dBFS point must equal the bench's own figure |
 | `make crossings` | the block benches at the crossings of the ranges (doc/crossings.rst), outside CI |
-| `make pictures` | redraws doc/gleak_integ1_schematic.png (needs rsvg-convert and ImageMagick) |
+| `make pictures` | redraws doc/gleak_integ1_schematic.png, with rsvg-convert and ImageMagick, which it installs through `make packages` |
 | `signoff sim signoff/gleak.toml BENCH --corner tt` | one bench at one corner |
 | `.ci/run` | what CI runs on a clean clone |
 
