@@ -626,11 +626,12 @@ refresh alone has one real pole and does not overshoot. The overshoot rows keep 
 continuous loop with about 60 degrees of phase margin would add, and would show a refresh that
 overcorrects or rings with the summing nodes.
 
-The figures below come from ``signoff sim signoff/gleak.toml BENCH --corner C -j 1``, one run for
-each bench and corner with four runs at a time on a machine shared with other simulations,
-cm_step1 on the tree of commit bd2fe43 and cm_step2 on that of d8f9308, whose stage-2 deck and
-rows are the same. Stage 1 is simulated from the extraction of gleak_integ1 and stage 2 from
-the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
+The figures below come from the sign-off run (``signoff run signoff/gleak.toml``) of commit
+48ad59e, with the bias generator redrawn for the range (doc/crossings.rst). The times are those
+of single runs of the same decks on the trees of commits bd2fe43 and d8f9308, before that change,
+with ``signoff sim signoff/gleak.toml BENCH --corner C -j 1`` and four runs at a time on a machine
+shared with other simulations. Stage 1 is simulated from the extraction of gleak_integ1 and
+stage 2 from the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -643,66 +644,66 @@ the gleak_integ2 schematic, both with gleak_bias extracted (capacitance only).
      - cm_wave_clocks
      - Time
    * - cm_step1, tt
-     - 45.32
-     - 0.4966
-     - 5.26
+     - 45.03
+     - 0.4978
+     - 5.27
      - 0.11
-     - 7.99
+     - 8.97
      - 46 s
    * - cm_step1, ss
-     - 45.65
-     - 0.5010
-     - 5.34
+     - 45.49
+     - 0.5025
+     - 5.35
      - 0.08
-     - 8.97
+     - 8.98
      - 37 s
    * - cm_step1, ss_cold
-     - 46.02
-     - 0.4983
-     - 5.30
-     - 0.09
-     - 8.97
+     - 45.42
+     - 0.5013
+     - 5.32
+     - 0.07
+     - 8.98
      - 42 s
    * - cm_step1, ff
-     - 44.09
-     - 0.4972
+     - 43.93
+     - 0.4977
      - 5.22
      - 0.15
-     - 7.99
+     - 8.00
      - 50 s
    * - cm_step2, tt
-     - 48.93
-     - 0.4963
+     - 48.56
+     - 0.4972
      - 5.51
      - 0
-     - 7.96
+     - 7.97
      - 32 s
    * - cm_step2, ss
-     - 48.41
-     - 0.5013
+     - 48.09
+     - 0.5032
      - 5.57
      - 0
      - 7.97
      - 33 s
    * - cm_step2, ss_cold
-     - 48.77
-     - 0.4938
+     - 48.11
+     - 0.4961
      - 5.46
      - 0
-     - 7.96
+     - 7.97
      - 32 s
    * - cm_step2, ff
-     - 48.76
-     - 0.5000
+     - 48.51
+     - 0.5006
      - 5.56
      - 0
      - 7.97
      - 32 s
 
-The ratio stays within 0.494 to 0.501 at every corner, 0.1 inside either bound, and the sampled
+The ratio stays within 0.496 to 0.504 at every corner, 0.1 inside either bound, and the sampled
 error is below 1 mV after 5.2 to 5.6 refreshes, 1.2 clocks above the lower bound and 2.4 below the
 upper one. In the later clocks the ratio falls somewhat below 0.5, and the waveform of stage 1
-passes its final value by 0.04 to 0.07 mV (cm_overshoot_pct 0.08 to 0.15 %).
+passes its final value by 0.03 to 0.07 mV (cm_overshoot_pct 0.07 to 0.15 %).
 
 The waveform itself settles later. At the start of each phi2 the sampling capacitors, reset to VCMI
 in phi1, join the summing nodes, whose common mode had followed the outputs through Cf, and the

@@ -80,10 +80,9 @@ its largest offset left.
 Results
 -------
 
-Figures from ``signoff sim signoff/gleak.toml cal --corner C -j 1`` at each corner on the tree
-of commit 4957831 (the ss run compiled rtl/gleak_digital.sv before its last comment change), on
-the model with parameters from gleak_integ1 and gleak_bias extracted and gleak_integ2 and
-gleak_comp from their schematics:
+Figures from the cal bench in the sign-off run (``signoff run signoff/gleak.toml``) of commit
+48ad59e, on the model with parameters from gleak_integ1 and gleak_bias extracted and
+gleak_integ2 and gleak_comp from their schematics:
 
 .. list-table::
    :header-rows: 1
@@ -94,100 +93,102 @@ gleak_comp from their schematics:
      - ss_cold
      - ff
    * - SNDR after calibration, worst tone (sndr_db)
-     - 71.73 dB at +6.0 mV
-     - 71.56 dB at +4.8 mV
-     - 71.68 dB at -9.0 mV
-     - 71.51 dB at +6.0 mV
+     - 71.33 dB at +1.0 mV
+     - 71.47 dB at -21.1 mV
+     - 71.74 dB at +18.0 mV
+     - 71.17 dB at -6.0 mV
    * - SNDR at the own case, worst seed
-     - 71.74 dB
+     - 71.81 dB
+     - 71.76 dB
+     - 71.91 dB
      - 71.56 dB
-     - 71.96 dB
-     - 71.68 dB
    * - SNDR with bypass, own case, worst seed
-     - 69.40 dB
-     - 67.92 dB
-     - 69.27 dB
-     - 67.10 dB
+     - 69.09 dB
+     - 67.82 dB
+     - 69.24 dB
+     - 66.56 dB
    * - Lift, worst seed (lift_db)
-     - 2.25 dB
+     - 2.13 dB
      - 2.98 dB
-     - 2.52 dB
-     - 4.58 dB
+     - 2.36 dB
+     - 4.31 dB
    * - k, own case, seed 1
-     - 0.00179
-     - 0.00212
-     - 0.00139
-     - 0.00246
+     - 0.00177
+     - 0.00195
+     - 0.00143
+     - 0.00255
    * - mu, leak weighted by v1 squared
-     - 0.00205
-     - 0.00221
-     - 0.00169
-     - 0.00265
-   * - mu_mean, plain mean of the leak
-     - 0.00202
-     - 0.00202
+     - 0.00206
+     - 0.00219
      - 0.00167
-     - 0.00261
+     - 0.00272
+   * - mu_mean, plain mean of the leak
+     - 0.00204
+     - 0.00208
+     - 0.00165
+     - 0.00268
    * - k within its bound (k_landed_share)
-     - 390 of 390
      - 410 of 410
+     - 430 of 430
+     - 430 of 430
      - 410 of 410
-     - 390 of 390
    * - Worst abs(k - mu) over its bound
-     - 0.48 at -6 mV
-     - 0.44 at -5 mV
      - 0.51 at -6 mV
-     - 0.55 at +9 mV
+     - 0.51 at -18 mV
+     - 0.65 at +18 mV
+     - 0.60 at -6 mV
    * - Same, own case, offset 0, +3 sigma, -3 sigma
-     - 0.37, 0.41, 0.25, 0.42
-     - 0.31, 0.35, 0.31, 0.40
-     - 0.42, 0.47, 0.21, 0.42
-     - 0.42, 0.30, 0.21, 0.38
+     - 0.40, 0.42, 0.25, 0.42
+     - 0.35, 0.35, 0.30, 0.29
+     - 0.54, 0.35, 0.37, 0.42
+     - 0.31, 0.33, 0.14, 0.29
    * - OTA offset sigma, 30 samples (offset_sigma_mv)
-     - 4.49 mV
-     - 4.53 mV
-     - 4.55 mV
-     - 4.50 mV
+     - 5.41 mV
+     - 5.44 mV
+     - 5.57 mV
+     - 5.38 mV
    * - Sweep limit, 3 sigma + c0
-     - 17.91 mV
-     - 18.32 mV
-     - 18.38 mV
-     - 17.67 mV
+     - 20.68 mV
+     - 21.06 mV
+     - 21.45 mV
+     - 20.32 mV
    * - Offset left after wake-up, largest (offset_residual_mv)
      - +0.18 mV
-     - -0.36 mV
-     - -0.57 mV
-     - +0.42 mV
+     - -0.35 mV
+     - -0.54 mV
+     - +0.35 mV
    * - Offset left, own case
      - +0.03 mV
-     - -0.27 mV
      - -0.28 mV
-     - +0.31 mV
+     - -0.28 mV
+     - +0.30 mV
    * - Largest v1, v2 during calibration
-     - 0.720, 0.597 FS
-     - 0.726, 0.601 FS
-     - 0.732, 0.604 FS
-     - 0.704, 0.587 FS
+     - 0.721, 0.597 FS
+     - 0.728, 0.601 FS
+     - 0.734, 0.604 FS
+     - 0.705, 0.586 FS
 
-The calibration takes 8192 clocks at every corner, and every one of the 1,600 calibrations lands
-k within its bound. The worst k sits at loop inputs of 5 to 9 mV, about half of its bound. Within
-2 mV of zero loop input, where the first loop's dead zone had driven k to either sign
-(doc/failures/cal_dead_zone.rst), the worst is 0.32 to 0.47 of the bound.
+The calibration takes 8192 clocks at every corner, and every one of the 1,680 calibrations lands
+k within its bound. The worst k sits at 0.51 to 0.65 of its bound, at loop inputs of 6 to 18 mV.
+Within 2 mV of zero loop input, where the first loop's dead zone had driven k to either sign
+(doc/failures/cal_dead_zone.rst), the worst is 0.35 to 0.61 of the bound.
 
 The lift misses the 4 dB of the stretch row at ss. With the leak derived from the secant gains
-and the top plates (doc/model.rst), the model's leak at ss is 0.0019 to 0.0023 over the swing
-where it had been 0.0018 to 0.0032, so the uncorrected output reads 67.9 dB and the correction
-lifts it by 3.0 dB at the worst seed. The transistors' leak at ss and +-0.5 FS reads 16 % below
-even this model (doc/failures/model_leak_ss_edge.rst), so the lift on silicon would be smaller
-still. The stretch row gates nothing and stands in signoff/pending.
+and the top plates (doc/model.rst), the model's leak at ss is 0.0020 to 0.0023 over the swing
+where it had been 0.0018 to 0.0032, so the uncorrected output reads 67.8 dB and the correction
+lifts it by 3.0 dB at the worst seed. The transistors' leak at ss and +-0.5 FS reads 8.6 to 10.0 %
+below even this model (doc/failures/model_leak_ss_edge.rst), so the lift on silicon would be
+smaller still. The stretch row gates nothing and stands in signoff/pending.
 
 The offset left after wake-up is set by C0 against the model's c0 at the corner (0.0059 FS at ss
 and ss_cold against C0 = 0.0055695 FS, which alone leaves -0.27 mV, and 0.0052 FS at ff, +0.30 mV)
-and by the estimate's own error, at most 0.3 mV, at the edge of the dead zone (+0.5 mV of loop
-input at ss_cold). On transistors c0 spans 0.0052 to 0.0059 FS over tt, ss_cold and ff (row
-cal_input_c0, doc/benches.rst), and Ccal/Cs1 spreads by 0.22 % over 30 mismatch samples at tt
-(row cal_ratio), 0.03 mV at 3 sigma. The OTA's offset itself, 4.5 mV sigma at every corner, is taken out to
-within those figures over the whole sweep.
+and by the estimate's own error, at most 0.3 mV, at the edge of the dead zone. On transistors c0
+spans 0.0052 to 0.0059 FS over tt, ss_cold and ff (row cal_input_c0, doc/benches.rst), and
+Ccal/Cs1 spreads by 0.23 % over 30 mismatch samples at tt (row cal_ratio), 0.03 mV at 3 sigma.
+The OTA's offset itself, 5.4 to 5.6 mV sigma over the 30 samples at each corner, is taken out to
+within those figures over the whole sweep. The offset word spans +-50 mV. With 12 bits (+-25 mV)
+the sweep's far end at ss_cold, -21.45 mV of loop input and so -26 mV of offset, saturated the
+estimate and left -1.14 mV (sign-off run of commit eb21390), which is why it was widened.
 
 The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_units.patch, in the
 schematic and in the layout script) gives a1 = 1 in the block runs, and is caught by the sndr row.

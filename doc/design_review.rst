@@ -275,7 +275,9 @@ that reading and from runs of the landed cal testbench at other OTA offsets.
        on the summing node, top plates included, compared with the transistors through the same
        fit (doc/model.rst). tt, ss_cold and ff now agree within -5.0 to +5.3 %. At ss, +-0.5 FS
        the transistors still read 15 to 16 % below the model, for a reason not found yet
-       (doc/failures/model_leak_ss_edge.rst), so the row stays at +-25 %.
+       (doc/failures/model_leak_ss_edge.rst), so the row stays at +-25 %. With the bias
+       generator redrawn for E7 the sign-off run of 48ad59e reads -10.0 to +7.3 % at every
+       corner and input, -10.0 % at ss and -0.5 FS, too close to +-10 % to tighten the row.
      - model_leak_fit at every corner and input, and own row model_step_leak_fit (the stage-1
        deck's step-fit leak against the model's, +-10 %).
    * - E4

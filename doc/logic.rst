@@ -216,8 +216,9 @@ Signoff runs it as the command bench logic, judged by the rows logic_bench and l
 Results
 -------
 
-These figures come from the RTL around the model, in the CI run of commit 1e3af87 (the logic bench
-of ``signoff run signoff/gleak.toml``). The 57 runs took 24 s, one vvp at a time.
+These figures come from the RTL around the model, in the sign-off run of commit 48ad59e (the logic
+bench of ``signoff run signoff/gleak.toml``). The 57 runs took 31 s, one vvp at a time, beside the
+other benches of that run.
 
 .. list-table::
    :header-rows: 1

@@ -96,10 +96,10 @@ the figures, which are ratios to FS, stay measurable. A copy of the tt netlist w
 eight Cf1 units taken out of each side, run through the script outside signoff with the removed
 units' extracted parasitics left in, gave a1 = 1, ga1 = 0.961 and leak1 = 0.0034.
 
-The values below come from ``make model CORNER=tt`` and ``make model CORNER=ss`` run on commit
-d158919, with gleak_integ1 and gleak_bias extracted (capacitance only) and
-gleak_integ2 and gleak_comp from their schematics, except leak1 and leak1_edge, which come from
-the modulator runs named under the stage-1 leak. Values are in FS (0.8 V) unless a unit is named.
+The values below come from ``make model CORNER=tt`` and ``make model CORNER=ss`` run on the tree
+of commit 48ad59e, with gleak_integ1 and gleak_bias extracted (capacitance only) and
+gleak_integ2 and gleak_comp from their schematics. Values are in FS (0.8 V) unless a unit is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -114,32 +114,32 @@ the modulator runs named under the stage-1 leak. Values are in FS (0.8 V) unless
      - 0.5
    * - ga1
      - stage1, fit of eight driven steps at +0.5 FS
-     - 0.50251
-     - 0.50121
+     - 0.50249
+     - 0.50146
    * - leak1
      - stage1, secant leaks at 0.25, 0.5 and 0.75 FS with the top plates, fitted value at 0
-     - 0.00200
-     - 0.00187
+     - 0.00202
+     - 0.00199
    * - leak1_edge
      - stage1, the same fit at 0.625 FS
-     - 0.00207
-     - 0.00234
+     - 0.00208
+     - 0.00226
    * - v1_clip
      - stage1, v1 after three dm clocks from 0 at +0.5 FS (the OTA's swing)
-     - 1.986
-     - 1.844
+     - 1.997
+     - 1.868
    * - offset1
      - stage1, fitted loop input less the applied +0.5 FS
-     - 0.000041
-     - 0.000088
+     - 0.000037
+     - 0.000056
    * - cal_input
      - netlist and stage1, Ccal (VREFP - VCM) / (Cs1 FS)
      - 0.00556
      - 0.00591
    * - noise1
      - noise1, .noise of the charge on Cs1 and Ccal over Cs1 in both phases (estimate)
+     - 0.00024
      - 0.00025
-     - 0.00026
    * - comp1_offset
      - comp1, threshold with DEN low, strobe 1.5 ns after P1E
      - -0.00024
@@ -155,27 +155,27 @@ the modulator runs named under the stage-1 leak. Values are in FS (0.8 V) unless
    * - c21
      - stage2, fit of eight driven clocks
      - 0.4950
-     - 0.4955
+     - 0.4954
    * - cd21
      - stage2, fit of eight driven clocks
      - 0.24756
-     - 0.24769
+     - 0.24766
    * - cd22
      - stage2, fit of eight driven clocks
      - 0.24758
-     - 0.24776
+     - 0.24771
    * - leak2
      - stage2, fit of eight driven clocks
      - 0.00471
-     - 0.00437
+     - 0.00448
    * - v2_clip
      - stage2, v2 after three clocks of +0.5 FS with y1 and y2 low
-     - 1.793
-     - 1.670
+     - 1.794
+     - 1.679
    * - noise2
      - noise2, .noise of the charge on Cs2, Cd21 and Cd22 over Cf2 in both phases (estimate)
+     - 0.00029
      - 0.00030
-     - 0.00031
    * - comp2_offset
      - comp1, the same cell with DEN low, as stage 2 ties it
      - -0.00024

@@ -76,3 +76,11 @@ The leak is derived with the top plates and the secant gains over the three leve
 bench compares it with the transistors through the same fit. tt, ss_cold and ff come within
 +-6 %, and ss at 0 FS within 3 %. ss at +-0.5 FS stays at -16 %, so model_leak_fit keeps its
 +-25 % until the ss difference between the stage1 deck and the modulator is found.
+
+After the bias generator was redrawn for the range (failure note "Stage-1 gain at ff and 1.7 V,
+and both output common modes at ff and -40 C"), which gave the PMOS cascodes about 0.1 V more
+at ss, the sign-off run of commit 48ad59e reads -10.0 % and -8.6 % at ss and -0.5 and +0.5 FS,
+and -10.0 to +7.3 % over every corner and input. This points at the PMOS cascode's headroom at
+the ends of the swing as part of the ss difference, since the deck's secant gains and the
+modulator's v1 load the OTA differently there. It was not pursued further, and the row stays at
++-25 %.

@@ -60,30 +60,30 @@ the tone test run on the model, whose parameters and OTA offset spread come from
 same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
 calibration and ten seeds a case.
 
-The figures come from the sign-off run (`signoff run signoff/gleak.toml`) of commit 73c0325 on
-2026-12-21, at the four corners, with three DC inputs for the modulator rows. doc/datasheet.rst
+The figures come from the sign-off run (`signoff run signoff/gleak.toml`) of commit 48ad59e on
+2026-12-22, at the four corners, with three DC inputs for the modulator rows. doc/datasheet.rst
 holds every row with its margin and source, built by `make datasheet` from that run's record in
 doc/record.
 
 | Row | Limit | Worst figure | Source | Runs |
 |---|---|---|---|---|
-| Stage-1 OTA DC gain, smallest 0.2 V chord over +-0.6 V | >= 42 dB | 43.32 dB at ss | extracted | four corners |
-| Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 55.2 ns at ss | extracted | four corners |
-| Stage-1 phase margin | >= 60 deg | 88.3 deg at ff | extracted | four corners |
-| Stage-2 phase margin | >= 60 deg | 94.1 deg at ff | schematic | four corners |
-| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.83 us at ff | schematic, core extracted | four corners |
-| Active supply current | <= 800 uA | 389.1 uA | schematic, core extracted | tt, three inputs |
-| Power-down current, clock stopped | <= 10 uA | 0.012 uA | schematic, core extracted | ff |
-| DC error after calibration, typical | <= 1 %FS | 0.20 %FS at 0 FS | schematic, core extracted | tt, three inputs |
-| DC error after calibration | <= 2 %FS | 0.28 %FS at ff, 0 FS | schematic, core extracted | four corners, three inputs |
+| Stage-1 OTA DC gain, smallest 0.2 V chord over +-0.6 V | >= 42 dB | 43.94 dB at ff | extracted | four corners |
+| Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 51.8 ns at ss | extracted | four corners |
+| Stage-1 phase margin | >= 60 deg | 88.4 deg at ff | extracted | four corners |
+| Stage-2 phase margin | >= 60 deg | 94.2 deg at ff | schematic | four corners |
+| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.64 us at tt | schematic, core extracted | four corners |
+| Active supply current | <= 800 uA | 406.8 uA | schematic, core extracted | tt, three inputs |
+| Power-down current, clock stopped | <= 10 uA | 0.013 uA | schematic, core extracted | ff |
+| DC error after calibration, typical | <= 1 %FS | 0.21 %FS at 0 FS | schematic, core extracted | tt, three inputs |
+| DC error after calibration | <= 2 %FS | 0.31 %FS at ff, 0 FS | schematic, core extracted | four corners, three inputs |
 | Model against transistors, stage-1 ones density | <= 2 %FS | 0 %FS | model against transistors | four corners, three inputs |
-| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.032 % | extracted | tt, 30 samples |
+| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.022 % | extracted | tt, 30 samples |
 | Calibration length | <= 8192 clocks | 8192 clocks | RTL | four corners |
-| SNDR at -6 dBFS after calibration | >= 60 dB | 71.51 dB at ff | model | four corners, loop-input sweep, ten seeds |
-| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.51 dB at ff | model | four corners, loop-input sweep, ten seeds |
+| SNDR at -6 dBFS after calibration | >= 60 dB | 71.17 dB at ff | model | four corners, loop-input sweep, ten seeds |
+| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.17 dB at ff | model | four corners, loop-input sweep, ten seeds |
 | Lift by the correction at ss, stretch | >= 4 dB | 2.98 dB, missed | model | ss, worst of ten seeds |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | RTL in Icarus | no corner |
-| Flow: route violations, setup and hold slack | 0, >= 0 ns, >= 0 ns | 0, 36.26 ns, 0.12 ns | OpenROAD, slow and fast Liberty with a 5 % derate | no corner |
+| Flow: route violations, setup and hold slack | 0, >= 0 ns, >= 0 ns | 0, 36.09 ns, 0.11 ns | OpenROAD, slow and fast Liberty with a 5 % derate | no corner |
 
 The DC error of each modulator run is the largest of three: stage 1 against the input, stage 2
 against -E1, and the output dout, Yc less the offset estimate, with the k and the offset that the
@@ -94,22 +94,29 @@ Rows of the project's own, with the narrowest margins:
 
 | Row | Limit | Worst figure | Runs |
 |---|---|---|---|
-| Offset left after wake-up, zero input (model) | +-1 mV | -0.57 mV at ss_cold | four corners, loop-input sweep, ten seeds |
-| Share of calibrations with abs(k - mu) within max(0.25 mu, 8e-4) (model) | >= 0.9 | 1 (worst k at 0.55 of its bound, ff) | four corners, 1,600 calibrations |
-| Transistors' CAL input against C0 of the offset estimate | +-5e-4 FS | -3.8e-4 FS at ff, -0.5 FS | tt, ss_cold, ff, +-0.5 FS |
-| Leak fitted to the transistors' v1 against the model's | +-25 % | -16.0 % at ss, -0.5 FS | four corners, three inputs |
-| Step-fit leak of the stage-1 deck against the model's | +-10 % | -8.0 % at ss_cold | four corners |
-| g a1 fitted to the transistors' v1 against the model's | +-1 % | +0.14 % at ss, 0 FS | four corners, three inputs |
-| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.732 FS, 0.604 FS at ss_cold | four corners |
+| Offset left after wake-up, zero input (model) | +-1 mV | -0.54 mV at ss_cold | four corners, loop-input sweep, ten seeds |
+| Share of calibrations with abs(k - mu) within max(0.25 mu, 8e-4) (model) | >= 0.9 | 1 (worst k at 0.65 of its bound, ss_cold) | four corners, 1,680 calibrations |
+| Transistors' CAL input against C0 of the offset estimate | +-5e-4 FS | -3.9e-4 FS at ff, -0.5 FS | tt, ss_cold, ff, +-0.5 FS |
+| Leak fitted to the transistors' v1 against the model's | +-25 % | -10.0 % at ss, -0.5 FS | four corners, three inputs |
+| Step-fit leak of the stage-1 deck against the model's | +-10 % | -7.6 % at ss_cold | four corners |
+| g a1 fitted to the transistors' v1 against the model's | +-1 % | +0.06 % at ss, 0 FS | four corners, three inputs |
+| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.734 FS, 0.604 FS at ss_cold | four corners |
 | Flip-flop misses in the modulator runs | 0 | 0 | four corners, three inputs |
-| Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 14.0 mV (sigma 4.54 mV) | ff, 30 samples, missed |
+| Stage-1 gain at ff, 1.7 V, 105 C (extracted) | >= 42 dB | 43.24 dB | ff at 1.7 V |
+| Output common modes at ff, 1.9 V, -40 C, stage 1 and stage 2 | +-25 mV | +14.8 mV, +15.6 mV | ff at -40 C |
+| CMFB refresh, error ratio each clock after a charge step on CMC | 0.4 to 0.6 | 0.496 to 0.503 | four corners, both stages |
+| Currents into VCM, VCMI, VREFP, VREFN in power-down, RST high | +-0.1 uA | 0.0002 uA at ff | four corners |
+| Current into IBIAS and its level in power-down | 9.5 to 10.5 uA, <= 1 V | 10.12 uA, 0.83 V | four corners |
+| Stage-1 gain over mismatch, ff (extracted) | >= 42 dB | 42.48 dB | ff, 30 samples |
+| Stage-1 gain over mismatch, ss (extracted) | >= 42 dB | 41.02 dB, 2 of 30 below | ss, 30 samples, missed |
+| Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 17.2 mV (sigma 5.45 mV) | ff, 30 samples, missed |
 | Early phase ahead of its phase, ff at -40 C | >= 1 ns | 1.026 ns | ff, -40 C |
 
-The missed offset row, the lift stretch row and the two cases at the crossings of the ranges
-(doc/crossings.rst) are in signoff/pending with their reasons.
-The wake-up takes the OTA's offset out of the output: a part with 14 mV of offset leaves at most
-0.57 mV after the calibration. doc/calibration.rst gives the
-calibration figures at every corner, and doc/model.rst the model's parameters.
+The missed offset row, the gain over mismatch at ss and the lift stretch row are in
+signoff/pending with their reasons. The cases at the crossings of the ranges are met and held
+by rows (doc/crossings.rst). The wake-up takes the OTA's offset out of the output: over offsets
+to 3 sigma and beyond, at most 0.54 mV is left after the calibration. doc/calibration.rst gives
+the calibration figures at every corner, and doc/model.rst the model's parameters.
 
 The CI run (`.ci/run`) of commit 1e3af87 on a clean clone took 27.5 minutes (1652 s, 119 minutes
 of CPU) on 8 cores, within the 30 minutes aimed at: 12 minutes for the benches of
