@@ -256,8 +256,9 @@ bias of the filtered signals. Before the low-pass sections were narrowed the lar
 was 0.00044, 0.00042, 0.00043 and 0.00254 at the four leaks (commit da8a89b).
 
 The planted fault tests/faults/lms_sign_reversed.patch reverses the update. Applied to a copy in
-the same CI run, it drove k to the ends of its range (+0.03123 at the three smaller leaks, -0.03125 at 2e-2, none
-of the seeds landed at any leak) and gave failures = 41.
+the same sign-off run, it drove k to the ends of its range (+0.03123 or -0.03125 with the seed at
+the three smaller leaks, -0.03125 at every seed at 2e-2, none of the seeds landed at any leak) and
+gave failures = 41.
 
 The bench takes input offsets only for the offset estimate, and does not cover comparator offsets,
 noise, an output-dependent leak or a stage-2 leak. Those belong to the cal bench on the model,
