@@ -80,32 +80,34 @@ the supply-drop analysis is left out.
 Results
 -------
 
-These figures come from one run of ``signoff sim signoff/gleak.toml flow --corner tt --out
-build/sim_flow`` on the RTL with the offset estimate, on the routed layout with parasitics
-extracted by OpenRCX. The flow took 257 s with two threads while one cal bench ran beside it,
-and 311 s in the sign-off run of commit 73c0325 with every other bench beside it, within the 6
-minutes aimed at. The run of the RTL before the offset estimate took 504 s beside other work.
+These figures come from the flow bench of the sign-off run of commit 48ad59e, on the RTL with
+the 13-bit offset estimate, on the routed layout with parasitics extracted by OpenRCX. The flow
+took 509 s there with every other bench and a second sign-off run beside it, over the 6 minutes
+aimed at, and 345 s in a run of ``make flow`` on the same tree with one sign-off run beside it,
+within them. The router now finds its pin access again (failure note "Flow run time spent on pin
+access"). The flow of commit 73c0325, with that shortcut and the 12-bit estimate, took 311 s in
+its sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - standard cells (with taps, without fill)
-     - 5,297
+   * - standard cells (with taps and the antenna diode, without fill)
+     - 5,292
    * - registers
-     - 395
+     - 396
    * - cell area
-     - 41,909 um2 (45 % of the core)
+     - 42,069 um2 (45 % of the core)
    * - die area
-     - 96,106 um2
+     - 96,466 um2
    * - route violations
      - 0
    * - setup slack, slow and fast
-     - 36.26 ns (slow, clk), 37.90 ns (fast, clk)
+     - 36.09 ns (slow, clk), 37.85 ns (fast, clk)
    * - hold slack, slow and fast
-     - 0.12 ns (fast, asynchronous group), 0.14 ns (fast, clk), 0.35 ns (slow, asynchronous
-       group), 0.59 ns (slow, clk)
+     - 0.11 ns (fast, clk), 0.26 ns (fast, asynchronous group), 0.51 ns (slow, clk), 0.77 ns
+       (slow, asynchronous group)
 
 The offset estimate added 86 registers and about 11,200 um2 of cells, most of them in the two
 accumulators of 31 and 42 bits and their adders.
