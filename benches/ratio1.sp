@@ -118,8 +118,9 @@ meas tran vc0 find v1 at=3218.0000n
 meas tran vcdm find v1 at=3608.6250n
 meas tran fsv find fs at=2632.0625n
 meas tran liftv find lift at=3413.3125n
+* a1 reads 0.5; the window is wide, so that a wrong unit count prints its a1 for the row
 let a1 = ((vdm - vdp) - (vdp - v0)) / (2 * fsv)
-if (a1 > 0.3) & (a1 < 0.7)
+if (a1 > 0.2) & (a1 < 1.5)
   echo "a1 = $&a1"
 else
   echo "ratio1: step gain out of range"

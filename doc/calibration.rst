@@ -191,7 +191,12 @@ the sweep's far end at ss_cold, -21.45 mV of loop input and so -26 mV of offset,
 estimate and left -1.14 mV (sign-off run of commit eb21390), which is why it was widened.
 
 The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_units.patch, in the
-schematic and in the layout script) gives a1 = 1 in the block runs, and is caught by the sndr row.
+schematic and in the layout script) gives a1 = 1 in the block runs. It is caught by the row
+integ1_a1, where ratio1 reads a1 = 1.003 on the patched copy at tt against 0.495 to 0.505. The
+fault used to be aimed at the sndr row, which it also fails (46.4 dB at tt and 47.4 dB at ss, with
+k within its bound in 6 to 7 % of the calibrations, in the CI run of commit a6e3f64). Rerunning
+the cal bench at four corners on a single core, when five faults share the machine, took that CI
+run past an hour, so the fault now takes the direct row.
 
 Plots
 -----

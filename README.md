@@ -170,7 +170,7 @@ its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an
 | `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
 | `make model CORNER=ss` | the model's parameters from block runs at one corner, printed with their sources (doc/model.rst) |
-| `make record` | copies the spec table of the last `signoff run signoff/gleak.toml` into doc/record, with the commit whose files made it |
+| `make record` | after a `signoff run signoff/gleak.toml` in this tree, copies its spec table into doc/record, with the commit whose files made it (`RUN=` and `COMMIT=` name another run folder and its commit) |
 | `make datasheet` | builds doc/datasheet.rst from doc/record, the pending list and the port tables |
 | `make cal CORNER=ss` | the calibration on the model with gleak_digital over a sweep of the loop input during CAL and ten seeds a case, the offset left after wake-up, and the -6 dBFS tone with and without the correction, parameters and the OTA's offset spread from block runs at one corner (doc/calibration.rst) |
 | `make flow` | the stock OpenROAD flow of gleak_digital on sky130hd, with its violation and slack figures (doc/flow.rst) |
