@@ -194,9 +194,10 @@ The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_uni
 schematic and in the layout script) gives a1 = 1 in the block runs. It is caught by the row
 integ1_a1, where ratio1 reads a1 = 1.003 on the patched copy at tt against 0.495 to 0.505. The
 fault used to be aimed at the sndr row, which it also fails (46.4 dB at tt and 47.4 dB at ss, with
-k within its bound in 6 to 7 % of the calibrations, in the CI run of commit a6e3f64). Rerunning
-the cal bench at four corners on a single core, when five faults share the machine, took that CI
-run past an hour, so the fault now takes the direct row.
+k within its bound in 6 to 7 % of the calibrations, in the CI run of commit a6e3f64). In that CI
+run, with five faults sharing the machine, the fault's cal benches ran one corner after another,
+at 9 to 10 minutes each. The run was stopped 49 minutes in with two corners
+of the fault left, headed past the hour, so the fault now takes the direct row.
 
 Plots
 -----
