@@ -118,13 +118,14 @@ by rows (doc/crossings.rst). The wake-up takes the OTA's offset out of the outpu
 to 3 sigma and beyond, at most 0.54 mV is left after the calibration. doc/calibration.rst gives
 the calibration figures at every corner, and doc/model.rst the model's parameters.
 
-The CI run (`.ci/run`) of commit 1e3af87 on a clean clone took 27.5 minutes (1652 s, 119 minutes
-of CPU) on 8 cores, within the 30 minutes aimed at: 12 minutes for the benches of
-signoff/gleak.toml, 15 for its four planted faults, of which the Cf1 fault reruns the cal bench's
-whole sweep at the four corners, and the tests and the drawn core's configuration in the rest. Its
-figures equal those of the sign-off run above. The cal bench takes about 8 minutes a corner, 390
-to 410 calibrations and 62 tone runs. Machines of this kind differ by up to three times in speed,
-and the CI run of 8c4b5dc took 61 minutes on a slower one.
+CI (`.ci/run`) on a clean clone of commit a6e3f64 ran the benches of signoff/gleak.toml in
+1348 s on 8 cores, where the CI run of commit 1e3af87 had taken 12 minutes before the range
+repair's rows, the wider offset sweep and the flow's pin access were added. That run was stopped
+49 minutes in, during its planted faults, because the Cf1 fault reran the cal bench at the four
+corners one after another (9 to 10 minutes each); the fault now fails the a1 row of ratio1
+instead. The cal bench takes about 9.5 minutes a corner, 410 to 430 calibrations and 60 to 62
+tone runs. CI keeps above the 30 minutes aimed at (signoff/pending), and machines of this kind
+differ by up to three times in speed: the CI run of 8c4b5dc took 61 minutes on a slower one.
 
 ## Sign-off
 
