@@ -74,7 +74,7 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
    * - flow
      - route_violations, setup_slack_ns, hold_slack_ns
      - the stock OpenROAD flow on sky130hd at the slow and fast corners (doc/flow.rst)
-     - 241 s in the CI run of 1e3af87
+     - 444 s in the CI run of a6e3f64, with pin access in the router again (241 s in the CI run of 1e3af87 without it)
    * - startup
      - settle_us
      - EN rises one clock after the clock starts, with RST high for 40 clocks
