@@ -188,7 +188,8 @@ Ccal/Cs1 spreads by 0.23 % over 30 mismatch samples at tt (row cal_ratio), 0.03 
 The OTA's offset itself, 5.4 to 5.6 mV sigma over the 30 samples at each corner, is taken out to
 within those figures over the whole sweep. The offset word spans +-50 mV. With 12 bits (+-25 mV)
 the sweep's far end at ss_cold, -21.45 mV of loop input and so -26 mV of offset, saturated the
-estimate and left -1.14 mV (sign-off run of commit eb21390), which is why it was widened.
+estimate and left -1.14 mV (sign-off run of commit 0579b83), which is why it was widened
+(failure note "Offset estimate saturating inside the cal bench's sweep").
 
 The planted fault of Cf1 built from four units a side (tests/faults/cf1_four_units.patch, in the
 schematic and in the layout script) gives a1 = 1 in the block runs. It is caught by the row

@@ -77,3 +77,5 @@ whose figures come from the logs of the stock OpenROAD flow.
    * - ota_gain_mismatch_slow
      - ota1_gain with 30 mismatch samples at ss and ff, run in ngspice outside signoff on edited
        extractions
+   * - offset_word_range
+     - cal at the four corners in sign-off runs, then logic
