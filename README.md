@@ -60,10 +60,10 @@ the tone test run on the model, whose parameters and OTA offset spread come from
 same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
 calibration and ten seeds a case.
 
-The figures come from the sign-off run (`signoff run signoff/gleak.toml`) of commit 48ad59e on
-2026-12-22, at the four corners, with three DC inputs for the modulator rows. doc/datasheet.rst
-holds every row with its margin and source, built by `make datasheet` from that run's record in
-doc/record.
+The figures come from the sign-off run (`signoff run signoff/gleak.toml`) in the CI run of
+commit 94a22c7 on 2026-12-22, at the four corners, with three DC inputs for the modulator rows;
+the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
+its margin and source, built by `make datasheet` from that run's record in doc/record.
 
 | Row | Limit | Worst figure | Source | Runs |
 |---|---|---|---|---|
@@ -118,14 +118,16 @@ by rows (doc/crossings.rst). The wake-up takes the OTA's offset out of the outpu
 to 3 sigma and beyond, at most 0.54 mV is left after the calibration. doc/calibration.rst gives
 the calibration figures at every corner, and doc/model.rst the model's parameters.
 
-CI (`.ci/run`) on a clean clone of commit a6e3f64 ran the benches of signoff/gleak.toml in
-1348 s on 8 cores, where the CI run of commit 1e3af87 had taken 12 minutes before the range
-repair's rows, the wider offset sweep and the flow's pin access were added. That run was stopped
-49 minutes in, during its planted faults, because the Cf1 fault reran the cal bench at the four
-corners one after another (9 to 10 minutes each); the fault now fails the a1 row of ratio1
-instead. The cal bench takes about 9.5 minutes a corner, 410 to 430 calibrations and 60 to 62
-tone runs. CI keeps above the 30 minutes aimed at (signoff/pending), and machines of this kind
-differ by up to three times in speed: the CI run of 8c4b5dc took 61 minutes on a slower one.
+The CI run (`.ci/run`) of commit 94a22c7 on a clean clone took 30.9 minutes (1855 s, 191 minutes
+of CPU) on 8 cores, over the 30 minutes aimed at (signoff/pending): 21.5 minutes for the benches
+of signoff/gleak.toml, 8.5 for its five planted faults, and the tests and the drawn core's
+configuration in the rest. The benches took 12 minutes in the CI run of commit 1e3af87, before
+the range repair's rows, the wider offset sweep and the flow's pin access were added. The cal
+bench takes about 9.5 minutes a corner, 410 to 430 calibrations and 60 to 62 tone runs. An
+earlier CI run of commit a6e3f64 was stopped 49 minutes in, because its Cf1 fault reran the cal
+bench at the four corners one after another; the fault now fails the a1 row of ratio1 instead.
+Machines of this kind differ by up to three times in speed: the CI run of 8c4b5dc took 61
+minutes on a slower one.
 
 ## Sign-off
 

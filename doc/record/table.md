@@ -64,6 +64,7 @@
 | P1E falling ahead of P1, ff at 1.9 V and -40 C | at least 1 | 1.033 | ns | ff temp=-40 | 1.033 | 1.033 | met on the schematic |
 | P2E falling ahead of P2, ff at 1.9 V and -40 C | at least 1 | 1.0257 | ns | ff temp=-40 | 1.0257 | 1.0257 | met on the schematic |
 | STRB rising after P1E falls, ff at 1.9 V and -40 C | at least 1.5 | 1.627 | ns | ff temp=-40 | 1.627 | 1.627 | met on the schematic |
+| Stage-1 integrator gain Cs1/Cf1 from the DAC step, every one of 30 fixed-seed mismatch samples, against the 1/2 that the cancellation filter assumes. A 1 % error leaks first-order-shaped E1 of about 4e-10 FS2 into the band, under 4 % of the 1.2e-8 FS2 expected after calibration | at least 0.495, at most 0.505 | 0.50321 |  | tt sample 10 | 0.50271 | 0.50321 | met |
 | Ccal/Cs1 of stage 1 over mismatch, relative sigma, from the CAL step against the DAC step after a reset each. At 0.029 the 3 sigma of c0 is 0.00048 FS (0.39 mV), inside the 0.0005 FS of cal_input_c0 | at most 0.029 | 0.0023344 |  | tt, sigma/mean of 30 samples | 0.0023344 | 0.0023344 | met |
 | Worst switch on-resistance times its capacitor, both integrators and the comparator, at its signal level | at most 3 | 2.5385 | ns | ss_cold | 2.5385 | 2.5385 | met on the schematic |
 | Every output of gleak_bias within 10 mV of final from EN rising, loaded by both integrators and both comparators, so that the CMFB has 3 us of the 4 us wake-up | at most 1 | 0.13471 | us | ss_cold | 0.098272 | 0.13471 | met on the schematic |
