@@ -295,3 +295,338 @@ proc write_cell {name out_dir} {
     writeall force $name
     gds write [file normalize $out_dir/$name.gds]
 }
+
+# capacitor units and the channel order of paired and shielded nets
+proc via3_at {x y} {
+    paint_centered metal3 $x $y 0.38 0.38
+    paint_centered metal4 $x $y 0.34 0.34
+    paint_centered via3 $x $y 0.32 0.32
+}
+
+# items with their cell, extent, pins and gate straps
+proc build_item {item} {
+    if {[info exists ::mos($item)]} {
+        return [build_mos $item]
+    }
+    if {[info exists ::cap($item)]} {
+        lassign $::cap($item) side top bottom
+        return [build_unit $side $top $bottom]
+    }
+    error "no device or capacitor named $item"
+}
+
+# top plate pin above its contact, bottom plate pin below its via3 strip
+proc build_unit {side top bottom} {
+    lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w $side l $side] cell shapes
+    lassign [lindex [dict get $shapes mimcapcontact] 0] x1 y1 x2 y2
+    foreach rect [dict get $shapes mimcapcontact] {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    set pins [list [list $top [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.2}] up plate]]
+    lassign [lindex [dict get $shapes via3] 0] x1 y1 x2 y2
+    lappend pins [list $bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.2}] down plate]
+    return [list $cell [extent $shapes] $pins {}]
+}
+
+proc unit_for {letter} {
+    if {$letter eq "d"} {
+        return [list VSS VSS]
+    }
+    lassign [dict get $::unit_groups $letter] prefix top bottom
+    return [list $top $bottom]
+}
+
+# Pairs sit mirrored about the channel's middle, so that P and M tracks see the same neighbours.
+# A summing node's track lies between VSS tracks, the channel's own one and a shield (VSS:NET),
+# with an empty slot either side to keep its capacitance to ground down.
+proc channel_order {nets} {
+    set left {}
+    set middle {}
+    set right {}
+    foreach net [lsort $nets] {
+        set index [lsearch -exact $::pairs $net]
+        if {$net in $::shielded || ($net eq "VSS" && [llength [shielded_in $nets]] > 0)} {
+            continue
+        } elseif {$index < 0} {
+            lappend middle $net
+        } elseif {$index % 2 == 0} {
+            lappend left [list $index $net]
+        } else {
+            lappend right [list $index $net]
+        }
+    }
+    set ordered {}
+    foreach entry [lsort -integer -decreasing -index 0 $left] {
+        lappend ordered [lindex $entry 1]
+    }
+    lappend ordered {*}$middle
+    set here [shielded_in $nets]
+    if {[llength $here] > 0} {
+        lassign $::shielded first second
+        if {$first in $here} {lappend ordered VSS:$first {} $first {}}
+        lappend ordered VSS
+        if {$second in $here} {lappend ordered {} $second {} VSS:$second}
+    }
+    foreach entry [lsort -integer -increasing -index 0 $right] {
+        lappend ordered [lindex $entry 1]
+    }
+    return $ordered
+}
+
+proc shielded_in {nets} {
+    set here {}
+    foreach net $::shielded {
+        if {$net in $nets} {lappend here $net}
+    }
+    return $here
+}
+
+# geometry, um
+set grid 0.005
+set device_gap 1.0
+set cap_gap 1.6
+set cap_clearance 1.6
+set track_pitch 0.8
+set track_width 0.4
+set channel_margin 0.8
+set spine_pitch 0.8
+set spine_width 0.3
+set stub_width 0.2
+set cap_stub_width 0.4
+set row_gap 0.6
+
+set kit_names {
+    nfet     sky130_fd_pr__nfet_01v8
+    nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+    pfet     sky130_fd_pr__pfet_01v8
+    pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+    pfet_hvt sky130_fd_pr__pfet_01v8_hvt
+}
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cell_dir [file normalize $out_dir/cells]
+file mkdir $cell_dir
+
+# A whole cell from its script's tables: devices, dummies, rows and ports, and capacitors,
+# unit_groups, unit_side, cap_array, pairs, probes and shielded where it has them. Rows are
+# placed bottom up between channels of metal3 tracks, and spines join a net's tracks.
+proc draw_cell {name} {
+    foreach {variable default} {capacitors {} unit_groups {} cap_array {} pairs {} probes {} shielded {}} {
+        if {![info exists ::$variable]} {
+            set ::$variable $default
+        }
+    }
+    set ::cell_name $name
+    uplevel #0 {
+        # pieces and dummies as placeable items
+        foreach {name kind width length fingers pieces drain gate source body} $devices {
+            set finger_width [expr {double($width) / ($fingers * $pieces)}]
+            for {set index 0} {$index < $pieces} {incr index} {
+                set item [expr {$pieces > 1 ? "$name.$index" : $name}]
+                set mos($item) [list $kind $finger_width $length $fingers $drain $gate $source $body]
+            }
+        }
+        foreach {name kind finger_width length fingers net} $dummies {
+            set mos($name) [list $kind $finger_width $length $fingers $net $net $net $net]
+        }
+        foreach {name side top bottom} $capacitors {
+            set cap($name) [list $side $top $bottom]
+        }
+
+        cellname create $cell_name
+        load $cell_name
+        box 0 0 0 0
+
+
+
+
+        # placement
+        set row_items {}
+        set widths {}
+        foreach row $rows {
+            lassign $row type well items
+            if {$type eq "array"} {
+                foreach line $cap_array {
+                    set built {}
+                    foreach letter [split [string trim $line] ""] {
+                        lassign [unit_for $letter] top bottom
+                        lappend built [concat [list $letter] [build_unit $unit_side $top $bottom]]
+                    }
+                    lappend row_items [list caps - $built]
+                }
+            } else {
+                set built {}
+                foreach item $items {
+                    lappend built [concat [list $item] [build_item $item]]
+                }
+                lappend row_items [list $type $well $built]
+            }
+        }
+
+        load $cell_name
+
+        # row widths set the centre line
+        set widest 0
+        foreach row $row_items {
+            lassign $row type well built
+            set gap [expr {$type eq "caps" ? $cap_gap : $device_gap}]
+            set width [expr {-$gap}]
+            foreach entry $built {
+                lassign [lindex $entry 2] x1 y1 x2 y2
+                set width [expr {$width + $x2 - $x1 + $gap}]
+            }
+            lappend widths $width
+            set widest [expr {max($widest, $width)}]
+        }
+
+
+
+        # channels: nets below and above each row
+        set channels {}
+        foreach row $row_items {
+            lassign $row type well built
+            lassign [row_nets $built] below above
+            lappend channels [list [channel_order $below] [channel_order $above]]
+        }
+
+        # spines for nets in two channels, ports and probes
+        set seen [dict create]
+        set channel_index 0
+        foreach pair $channels {
+            foreach nets $pair {
+                foreach net $nets {
+                    if {$net ne ""} {
+                        dict lappend seen $net $channel_index
+                    }
+                }
+                incr channel_index
+            }
+        }
+        set left_spines {}
+        set right_spines {}
+        set left_pairs {}
+        set right_pairs {}
+        foreach net $ports {
+            if {![dict exists $seen $net]} {
+                dict set seen $net {}
+            }
+        }
+        foreach net [lsort [dict keys $seen]] {
+            if {[string match VSS:* $net]} continue
+            if {[llength [dict get $seen $net]] > 1 || $net in $ports || $net in $probes} {
+                set spines [expr {$net in $shielded ? [list VSS:$net.0 $net VSS:$net.1] : [list $net]}]
+                set index [lsearch -exact $pairs $net]
+                if {$index < 0} {
+                    lappend left_spines {*}$spines
+                } elseif {$index % 2 == 0} {
+                    lappend left_pairs [list $index $spines]
+                } else {
+                    lappend right_pairs [list $index $spines]
+                }
+            }
+        }
+        foreach entry [lsort -integer -decreasing -index 0 $left_pairs] {
+            lappend left_spines {*}[lindex $entry 1]
+        }
+        foreach entry [lsort -integer -increasing -index 0 $right_pairs] {
+            lappend right_spines {*}[lreverse [lindex $entry 1]]
+        }
+
+        set core_left [expr {[llength $left_spines] * $spine_pitch + 2.0}]
+        set centre [expr {$core_left + $widest / 2.0}]
+        set core_right [expr {$core_left + $widest}]
+        set spine_x [dict create]
+        set index 0
+        foreach net $left_spines {
+            dict set spine_x $net [expr {1.0 + $index * $spine_pitch}]
+            incr index
+        }
+        set index 0
+        foreach net $right_spines {
+            dict set spine_x $net [expr {$core_right + 1.0 + $index * $spine_pitch}]
+            incr index
+        }
+
+        # tracks collect their x range as stubs land
+        set tracks [dict create]
+        set spans [dict create]
+
+        set spacing [dict create caps [list $cap_gap $cap_clearance] * [list $device_gap $channel_margin]]
+        lassign [place_rows $row_items $widths $channels $centre $spacing] stubs well_boxes top_y
+
+        # wells
+        foreach well $well_boxes {
+            paint_box nwell {*}$well
+        }
+
+        # stubs from pins to tracks
+        foreach stub $stubs {
+            lassign $stub channel net x y kind
+            lassign [dict get $tracks [track_key $channel $net]] track_y
+            switch $kind {
+                via1 {via1_at $x $y}
+                gate {gate_via_at $x $y}
+                tap {tap_contact_at $x $y}
+            }
+            if {$kind eq "plate"} {
+                paint_box metal4 [expr {$x - $cap_stub_width / 2.0}] [expr {min($y, $track_y)}] \
+                    [expr {$x + $cap_stub_width / 2.0}] [expr {max($y, $track_y)}]
+                via3_at $x $track_y
+            } else {
+                paint_box metal2 [expr {$x - $stub_width / 2.0}] [expr {min($y, $track_y)}] \
+                    [expr {$x + $stub_width / 2.0}] [expr {max($y, $track_y)}]
+                via2_at $x $track_y
+            }
+        }
+
+        # tracks, joined to their spines
+        # VSS tracks in a channel with a summing node run the full width, so that they reach every VSS spine.
+        set shielded_channels {}
+        dict for {key track_y} $tracks {
+            lassign $key channel net
+            if {$net in $shielded} {lappend shielded_channels $channel}
+        }
+        set ground_spines {}
+        dict for {name x} $spine_x {
+            if {$name eq "VSS" || [string match VSS:* $name]} {lappend ground_spines $name}
+        }
+        dict for {key track_y} $tracks {
+            lassign $key channel net
+            lassign [expr {[dict exists $spans $key] ? [dict get $spans $key] : {1e9 -1e9}}] xmin xmax
+            set base [lindex [split $net :] 0]
+            if {$base eq "VSS"} {
+                if {$channel in $shielded_channels} {
+                    foreach name $ground_spines {
+                        set xmin [expr {min($xmin, [dict get $spine_x $name])}]
+                        set xmax [expr {max($xmax, [dict get $spine_x $name])}]
+                    }
+                } else {
+                    set xmin [expr {min($xmin, [dict get $spine_x VSS])}]
+                    set xmax [expr {max($xmax, [dict get $spine_x VSS])}]
+                }
+                foreach name $ground_spines {
+                    set sx [dict get $spine_x $name]
+                    if {$sx >= $xmin && $sx <= $xmax} {
+                        via2_at $sx $track_y
+                        dict lappend spine_span $name $track_y
+                    }
+                }
+            } elseif {[dict exists $spine_x $net]} {
+                set sx [dict get $spine_x $net]
+                set xmin [expr {min($xmin, $sx)}]
+                set xmax [expr {max($xmax, $sx)}]
+                via2_at $sx $track_y
+                dict lappend spine_span $net $track_y
+            }
+            paint_box metal3 [expr {$xmin - 0.2}] [expr {$track_y - $track_width / 2.0}] \
+                [expr {$xmax + 0.2}] [expr {$track_y + $track_width / 2.0}]
+        }
+
+        # spines and labels
+        draw_spines $spine_x $spine_span $ports
+
+        write_cell $cell_name $out_dir
+    }
+}
