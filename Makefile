@@ -98,7 +98,7 @@ flow: packages netlists layout
 
 # drawn cells; a generator prints every box, so its output goes to a log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := gleak_integ1 gleak_bias
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/gleak_*.tcl)))
 
 # always redrawn (3 s), so that a patched copy of a script is never judged by an older GDS
 layout:
@@ -111,13 +111,19 @@ layout:
 	  test -s build/layout/$$cell.gds || exit 1; \
 	done
 
+# every analog configuration, one block drawn and signed off alone in each
+ANALOG := $(filter-out signoff/gleak.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 core: packages netlists layout
-	signoff run -j 2 signoff/gleak_integ1.toml
+	for config in $(ANALOG); do \
+	  signoff run -j 2 $$config | tee build/$$(basename $$config .toml).core.log; \
+	  tail -1 build/$$(basename $$config .toml).core.log | grep -q 'SIGNOFF PASS' || exit 1; \
+	done
 
-layout-plot: doc/gleak_integ1_layout.png
+layout-plot: $(DRAWN:%=doc/%_layout.png)
 
-doc/gleak_integ1_layout.png: layout layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/layout/gleak_integ1.gds $@
+doc/%_layout.png: layout layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/$*.gds $@
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold,ff_hot_low,ss_rc_low,ff_rc_high

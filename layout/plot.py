@@ -34,8 +34,9 @@ def main(gds, png):
     view.zoom_fit()
     top = view.cellview(index).layout().top_cell()
     box = top.dbbox()
-    height = 900
-    width = int(height * box.width() / box.height())
+    scale = 900 / max(box.width(), box.height())
+    width = int(box.width() * scale)
+    height = int(box.height() * scale)
     view.save_image(png, width, height)
 
 
