@@ -5,7 +5,7 @@ cm_step2: stage-2 CMFB refresh after a charge step on the control node
 * 4 clocks after reset, 10 ns into phi2, so that the continuous loop has
 * answered by the end of that phi2
 .param tstep={16 * per + 110n}
-.param vkick=0.1
+.param vkick=0.115
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -80,7 +80,9 @@ xref vinp2 vinm2 vcm vcmi vrefp vrefn outp2 outm2 p1 p1b p1e p1eb p2 p2b p2e p2e
 
 * charge step onto cmc of the first copy, the reference copy's cap held at the
 * same level. the loop holds cmc, so the charge lands on CC and lifts the outputs
-* by vkick cb / (2 cc), with cb one CC unit
+* by vkick cb / (2 cc), with cb one CC unit. vkick is 0.115 V, not 0.1 V, because
+* the extracted cmc has about 11 fF more to the outputs. that leaves about 45 mV
+* on the extraction and 56 mV on the schematic, both well inside 40 to 60 mV
 vstep st 0 pwl(0 {vkick} {tstep} {vkick} {tstep + 1n} 0)
 rstep st stk 10
 vsteady sq 0 {vkick}
