@@ -578,10 +578,12 @@ first copy through a capacitor the size of one CC unit. The second copy has the 
 a steady source at the same level, so the difference of the two output common modes is the response
 without the clock ripple that both copies share. The continuous loop holds CMC at the level that
 balances the top sources, so the charge moves onto CC and the outputs rise by vkick Cb / (2 CC),
-which is vkick / 2. Stage 2 takes vkick = 0.1 V. Stage 1 takes 0.11 V because its extraction puts
-another 16 fF between cmc and the outputs, which leaves about 45 mV on the extraction and 54 mV on
-the schematic (scaled from a schematic run at tt with 0.12 V). The decks reach the node as
-xdut.cmc, a label of the drawn gleak_integ1 and a net of the gleak_integ2 schematic.
+which is vkick / 2. Stage 1 takes vkick = 0.11 V because its extraction puts another 16 fF
+between cmc and the outputs, which leaves about 45 mV on the extraction and 54 mV on the schematic
+(scaled from a schematic run at tt with 0.12 V). Stage 2 takes 0.115 V because its extraction puts
+another 11 fF there (failure note "Stage-2 common-mode step below its window on the extraction"),
+which leaves 43.9 to 46.2 mV on the extraction and 55.8 mV on the schematic at tt. The decks reach
+the node as xdut.cmc, a label of both drawn integrators.
 
 The earlier decks stepped both outputs through 1 pF instead. That step reaches CMC through CC and
 leaves the charge on CC as it was, so the continuous path removed it in 0.3 to 0.9 clocks and the
@@ -717,12 +719,57 @@ common-mode difference fell at that rate. In the runs above the last moment 1 mV
 rise, in the eighth or ninth phi2 after the step, so the rise sets cm_wave_clocks, which has no row
 for that reason. The phi2 samples lie after it has gone.
 
+With gleak_integ2 drawn, single runs of ``signoff sim signoff/gleak.toml cm_step2 --corner C
+--samples 0`` on commit 5d38f60, two at a time, give on its extraction (vkick = 0.115 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - cm_step_mv
+     - cm_decay
+     - cm_settle_clocks
+     - cm_overshoot_pct
+     - cm_wave_clocks
+   * - cm_step2, tt
+     - 45.45
+     - 0.4793
+     - 5.15
+     - 0
+     - 7.00
+   * - cm_step2, ss
+     - 45.68
+     - 0.4893
+     - 5.29
+     - 0.002
+     - 7.02
+   * - cm_step2, ss_cold
+     - 46.19
+     - 0.4824
+     - 5.20
+     - 0
+     - 7.00
+   * - cm_step2, ff
+     - 43.85
+     - 0.4785
+     - 5.10
+     - 0
+     - 6.99
+
+The extraction puts 11.7 fF between RBP and RAP, beside CR, against about 5.5 fF a side between
+CMC and the outputs, beside CC, so the ratio falls to 0.479 to 0.489, still 0.079 inside the lower
+bound, and the sampled error is below 1 mV after 5.1 to 5.3 refreshes.
+
 The planted fault cmfb_refresh_phases_swapped gives the switches on the CMC side of both refresh
 capacitors of stage 2 each other's phases, XSRC on P2 and XSRB on P1. CR is then charged between
 VBP and the outputs in phi1 and put between VCM and CMC in phi2, which doubles the error each clock
 where it should halve it. In a tt run of the stage-2 deck with the same change made in the
-netlist, the output common mode sat at about 60 mV. The fault is in the stage-2 schematic because
-stage 1 is simulated from its layout, which a schematic change would not reach. On a copy with the
+netlist, the output common mode sat at about 60 mV. The fault is in stage 2 because stage 1 is
+simulated from its layout. Since stage 2 is drawn too, the patch makes the same change in its
+schematic and in layout/gleak_integ2.tcl, so that LVS still matches and the extracted netlist
+carries the fault. On a copy of commit 5d38f60 with that patch applied, ``make netlists layout``
+and ``signoff extract`` matched, and cm_step2 at tt on the extraction found 4.2 uV on CC at the
+end of the step's phi2, printed none of its figures, and so left cm_settle2 unmet. On a copy with the
 patch applied, the deck and rows of commit 6c676d7 still passed at tt, with a step of 45.5 mV,
 cm_settle_clocks 0.14 and cm_overshoot_pct 0.001 in 31 s. The present deck, on a copy of commit
 d8f9308 with the patch applied, found no error left on CC at the end of the step's phi2 (under

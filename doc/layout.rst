@@ -1,12 +1,15 @@
-Layout of the stage-1 integrator and its bias generator
-=======================================================
+Layout of the integrators and the bias generator
+================================================
 
 gleak_integ1 is drawn by ``layout/gleak_integ1.tcl``, a Magic script that places the kit's
 device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them with plain
-boxes. The bias generator gleak_bias, whose outputs the integrator's step bench uses, is drawn
-the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
-``build/layout/gleak_integ1.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
-both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together.
+boxes. The stage-2 integrator gleak_integ2 and the bias generator gleak_bias, whose outputs the
+integrators' benches use, are drawn the same way by ``layout/gleak_integ2.tcl`` and
+``layout/gleak_bias.tcl``. ``make layout`` writes ``build/layout/gleak_integ1.gds``,
+``build/layout/gleak_integ2.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
+them and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the stage-1 integrator
+and the bias generator together. ``signoff run signoff/gleak_integ2.toml`` does the same for the
+stage-2 integrator.
 Device sizes, the capacitor array and the row contents are tables at the top of each script, so
 a changed cascode width or an added CMFB device is one line. The procs that paint, read the
 generated cells, build transistor items, place the rows, draw the spines and write the cell are
@@ -73,6 +76,106 @@ placed at mirrored distances from the middle.
 The summing nodes SP and SM run on tracks between VSS tracks, with an empty slot either side,
 and their spines between two VSS spines. In the extraction below, their largest coupling to
 another signal net is 2.6 fF, from SP to TAIL at the input pair.
+
+Stage-2 integrator
+------------------
+
+``layout/gleak_integ2.tcl`` holds the tables of the stage-1 script at the sizes of the
+gleak_integ2 schematic: the same folded-cascode OTA at half the width, the switched-capacitor
+CMFB with 3.54 um units, the EN and RST inverters, the four DAC gates G1P, G1M, G2P and G2M, and
+the switches of Cs2, Cd21, Cd22 and the summing nodes. The cell is 135.8 um wide and 376.6 um tall
+(51,153 um²). Rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1, 2
+     - DAC gates of y1 and y2 and the EN and RST inverters, NMOS then PMOS (hvt)
+   * - 3, 4
+     - input and VCM switches of Cs2, the VCM, VREFP and VREFN switches of Cd21 and Cd22, and
+       SRSTOP
+   * - 5, 6
+     - CMFB switches, SRSTON and MCMOFF
+   * - 7
+     - CMFB capacitors CR and CC of both halves
+   * - 8
+     - NMOS sinks and NMOS cascodes
+   * - 9
+     - PMOS tail, PMOS cascodes and top sources
+   * - 10
+     - input pair, in its own n-well at TAIL
+   * - 11
+     - summing-node switches STV, STS, SPD and SRSTS
+   * - 12 to 17
+     - the 6 by 6 array of Cs2, Cd21, Cd22 and Cf2 units
+
+Every piece keeps the finger width of the schematic: 5 um for the tail, the input pair, the sinks
+and the PMOS cascodes, 4.125 um for the top sources and 3.5 um for the NMOS cascodes. MINP and
+MINM, MSNKP and MSNKM, MCPP and MCPM, and MTOPP and MTOPM are split into two one- or two-finger
+pieces a side and placed ABBA with a dummy at each end, and MTAIL is split in two about the PMOS
+cascodes. MCNP and MCNM are single 3.5 um fingers at L = 0.17 um, which cannot be split without a
+narrower finger, so they sit side by side between two dummies. P devices lie left of the centre
+line and M devices right, in mirrored order.
+
+The 16 units fill the inner 4 by 4 of the array, ringed by 20 dummy units with both plates on
+VSS. Seen from the top, with s and t the Cs2 units of the P and M halves, f and g the Cf2 units,
+p and m the Cd21 units and q and n the Cd22 units:
+
+.. code-block:: text
+
+   d d d d d d
+   d g t m f d
+   d f n s g d
+   d g s q f d
+   d f p t g d
+   d d d d d d
+
+A half turn about the array's centre maps s, t, f and g onto themselves, p onto m and q onto n.
+Each half's Cs2 and Cf2 therefore has its centroid at the centre, and so do Cd21 and Cd22, whose
+single unit a half cannot be centred alone. Their differential weight, the mean of the two
+halves, sees no linear gradient.
+
+The summing nodes are shielded as in stage 1. In the extraction below, SP and SM carry 120.1 fF of
+wiring each, of which 47.5 fF lies beside the Cf2 plates (4.6 % of Cf2, equal on both sides) and
+65 fF goes to VSS. Their largest coupling to another signal net is 2.1 fF (SP to TAIL at the
+input pair) and 1.9 fF (SM to TM), and all clock and logic nets together reach SP with 0.33 fF
+and SM with 0.15 fF. Beside each Cs2 unit the extraction has about 15 fF
+between the plate nets (TP to BP 30.5 fF, TM to BM 31.3 fF), against about 12 fF beside each Cf2
+and Cd unit, so the extracted Cs2/Cf2 is about 0.506 with the kit's 256.7 fF a unit at tt. CMC
+carries 70.6 fF, of which 19.2 fF goes to VBP, whose track lies beside it under the top sources,
+and 9.2 fF to OUTP against 1.7 fF to OUTM, because the channel order puts the CMC track beside the
+OUTP track above the CMFB switch rows.
+
+From ``signoff run signoff/gleak_integ2.toml -j 2`` on commit 98d578e (SIGNOFF PASS), on the
+extracted layouts of gleak_integ2 and gleak_bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time
+   * - drc (KLayout deck and Magic full rules)
+     - no violation in either cell
+     - 9 s
+   * - lvs (netgen)
+     - 117 devices and 28 ports match
+     - 3 s
+   * - pex (Magic, capacitance only)
+     - 2216 fF of wiring
+     - 2 s
+   * - integ2_pm, phase margin in phi2 (limit 60 degrees)
+     - 91.6 (tt), 94.0 (ss), 98.2 (ss_cold), 90.3 (ff) degrees
+     - 39 s
+   * - fault layout_cf2_unit_crossed
+     - caught by lvs (CFP 3 units, CFM 5)
+     - 7 s
+
+The whole run took 47 s with two jobs at a time on a machine running other simulations. The
+crossed Cf2 unit is the planted layout fault of this configuration. The stage-1 fault already
+wires a dummy unit to a summing node.
 
 Bias generator
 --------------

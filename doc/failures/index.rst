@@ -4,7 +4,8 @@ Design failures
 Each note records a design failure met while building the first whole circuit, with what was
 seen, its cause and its fix. Every figure in these notes comes from the schematic (xschem
 netlists with estimated wire loads), simulated by ``signoff sim`` with the bench named here,
-except the layout notes, whose results come from the sign-off checks of the drawn integrator, and
+except the layout notes, whose results come from the sign-off checks of the drawn integrators and
+the benches on their extraction, and
 the notes on the calibration engine, whose figures come from the logic bench and the cal bench (RTL
 and model in Icarus), from Icarus runs of the same model and RTL outside the project, and from a
 behavioural run of the loop equations, and the note on the flow's run time,
@@ -49,6 +50,8 @@ whose figures come from the logs of the stock OpenROAD flow.
      - integ2_loop and the crossing runs, on the extracted bias generator
    * - extracted_bench_probes
      - switch_ron and cal_dither, on the extracted core
+   * - cm_step2_extracted_kick
+     - cm_step2, on the extracted gleak_integ2 at the four corners and on its schematic at tt
    * - lms_single_lowpass
      - a behavioural run of the loop equations and the update, outside the project, then logic
    * - logic_seed_repeat
