@@ -114,10 +114,10 @@ layout:
 core: packages netlists layout
 	signoff run -j 2 signoff/gleak_integ1.toml
 
-layout-plot: doc/gleak_integ1_layout.png
+layout-plot: doc/gleak_integ1_layout.png doc/gleak_integ2_layout.png
 
-doc/gleak_integ1_layout.png: layout layout/plot.py
-	$(PYTHON_EXE) layout/plot.py build/layout/gleak_integ1.gds $@
+doc/gleak_%_layout.png: layout layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/gleak_$*.gds $@
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := ff_cold,ff_hot_low,ss_rc_low,ff_rc_high

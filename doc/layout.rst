@@ -84,7 +84,12 @@ Stage-2 integrator
 gleak_integ2 schematic: the same folded-cascode OTA at half the width, the switched-capacitor
 CMFB with 3.54 um units, the EN and RST inverters, the four DAC gates G1P, G1M, G2P and G2M, and
 the switches of Cs2, Cd21, Cd22 and the summing nodes. The cell is 135.8 um wide and 376.6 um tall
-(51,153 um²). Rows, from the bottom:
+(51,153 um²), drawn by ``make layout-plot`` as for stage 1:
+
+.. image:: gleak_integ2_layout.png
+   :alt: gleak_integ2 layout, capacitor array on top, transistor rows below, spines at both sides
+
+Rows, from the bottom:
 
 .. list-table::
    :header-rows: 1

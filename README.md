@@ -173,7 +173,7 @@ its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches without mismatch |
 | `make layout` | draws both integrators and the bias generator into build/layout with Magic |
 | `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
-| `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
+| `make layout-plot` | redraws doc/gleak_integ1_layout.png and doc/gleak_integ2_layout.png from the drawn GDS |
 | `make model CORNER=ss` | the model's parameters from block runs at one corner, printed with their sources (doc/model.rst) |
 | `make record` | after a `signoff run signoff/gleak.toml` in this tree, copies its spec table into doc/record, with the commit whose files made it (`RUN=` and `COMMIT=` name another run folder and its commit) |
 | `make datasheet` | builds doc/datasheet.rst from doc/record, the pending list and the port tables |
