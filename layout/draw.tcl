@@ -361,6 +361,18 @@ proc channel_order {nets} {
     foreach entry [lsort -integer -decreasing -index 0 $left] {
         lappend ordered [lindex $entry 1]
     }
+    # a centred net (a common-mode node) goes to the middle of the unpaired nets, with an empty
+    # slot where needed, so that it lies equally far from the P and M tracks either side
+    foreach net $::centred {
+        set index [lsearch -exact $middle $net]
+        if {$index >= 0} {
+            set others [lreplace $middle $index $index]
+            if {[llength $others] % 2 == 1} {
+                lappend others {}
+            }
+            set middle [linsert $others [expr {[llength $others] / 2}] $net]
+        }
+    }
     lappend ordered {*}$middle
     set here [shielded_in $nets]
     if {[llength $here] > 0} {
@@ -413,7 +425,7 @@ file mkdir $cell_dir
 # unit_groups, unit_side, cap_array, pairs, probes and shielded where it has them. Rows are
 # placed bottom up between channels of metal3 tracks, and spines join a net's tracks.
 proc draw_cell {name} {
-    foreach {variable default} {capacitors {} unit_groups {} cap_array {} pairs {} probes {} shielded {}} {
+    foreach {variable default} {capacitors {} unit_groups {} cap_array {} pairs {} probes {} shielded {} centred {}} {
         if {![info exists ::$variable]} {
             set ::$variable $default
         }

@@ -168,6 +168,9 @@ set ports {VINP VINM VCM VCMI VREFP VREFN OUTP OUTM P1 P1B P1E P1EB P2 P2B P2E P
     VBN VBNC VBP VBPC VDD VSS}
 set probes {SP SM CMC}
 
+# common-mode control node, kept equally far from OUTP and OUTM
+set centred {CMC}
+
 # summing nodes, each run between VSS tracks and spines
 set shielded {SP SM}
 

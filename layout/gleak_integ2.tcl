@@ -180,6 +180,9 @@ set ports {V1P V1M VCM VCMI VREFP VREFN OUTP OUTM P1 P1B P1E P1EB P2 P2B P2E P2E
     EN VBN VBNC VBP VBPC VDD VSS}
 set probes {SP SM CMC}
 
+# common-mode control node, kept equally far from OUTP and OUTM
+set centred {CMC}
+
 # summing nodes, each run between VSS tracks and spines
 set shielded {SP SM}
 
