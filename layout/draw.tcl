@@ -98,12 +98,20 @@ proc make_cell {generator args} {
 
 # S/D stripes, bottom gate pads and the tap ring's lower left corner
 proc mos_geometry {shapes} {
+    # Gate contacts are the ones on poly. A 0.42 um device sits above the origin, so the
+    # height of a contact does not tell them apart.
+    set poly_contacts [expr {[dict exists $shapes polycont] ? [dict get $shapes polycont] : {}}]
     set stripes {}
     set gates {}
     foreach rect [dict get $shapes viali] {
         lassign $rect x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        if {$y1 < 0 && $y2 > 0} {
+        set on_poly 0
+        foreach contact $poly_contacts {
+            lassign $contact a b c d
+            if {$a < $x2 && $c > $x1 && $b < $y2 && $d > $y1} {set on_poly 1}
+        }
+        if {!$on_poly} {
             lappend stripes [list $x $y1 $y2]
         } elseif {$y2 <= 0} {
             lappend gates [list $x $y1 $y2]
@@ -312,7 +320,10 @@ proc build_item {item} {
         lassign $::cap($item) side top bottom
         return [build_unit $side $top $bottom]
     }
-    error "no device or capacitor named $item"
+    if {[info exists ::res($item)]} {
+        return [build_resistor $item]
+    }
+    error "no device, capacitor or resistor named $item"
 }
 
 # top plate pin above its contact, bottom plate pin below its via3 strip
@@ -339,8 +350,9 @@ proc unit_for {letter} {
 }
 
 # Pairs sit mirrored about the channel's middle, so that P and M tracks see the same neighbours.
-# A summing node's track lies between VSS tracks, the channel's own one and a shield (VSS:NET),
-# with an empty slot either side to keep its capacitance to ground down.
+# A shielded net's track lies between VSS tracks, the next one inward and a shield (VSS:NET),
+# with an empty slot either side to keep its capacitance to ground down. Shielded pairs are
+# listed nearest the channel's VSS track first.
 proc channel_order {nets} {
     set left {}
     set middle {}
@@ -364,10 +376,13 @@ proc channel_order {nets} {
     lappend ordered {*}$middle
     set here [shielded_in $nets]
     if {[llength $here] > 0} {
-        lassign $::shielded first second
-        if {$first in $here} {lappend ordered VSS:$first {} $first {}}
-        lappend ordered VSS
-        if {$second in $here} {lappend ordered {} $second {} VSS:$second}
+        set left_part {}
+        set right_part {}
+        foreach {first second} $::shielded {
+            if {$first in $here} {set left_part [concat [list VSS:$first {} $first {}] $left_part]}
+            if {$second in $here} {lappend right_part {} $second {} VSS:$second}
+        }
+        lappend ordered {*}$left_part VSS {*}$right_part
     }
     foreach entry [lsort -integer -increasing -index 0 $right] {
         lappend ordered [lindex $entry 1]
@@ -413,7 +428,7 @@ file mkdir $cell_dir
 # unit_groups, unit_side, cap_array, pairs, probes and shielded where it has them. Rows are
 # placed bottom up between channels of metal3 tracks, and spines join a net's tracks.
 proc draw_cell {name} {
-    foreach {variable default} {capacitors {} unit_groups {} cap_array {} pairs {} probes {} shielded {}} {
+    foreach {variable default} {capacitors {} resistors {} unit_groups {} cap_array {} pairs {} probes {} shielded {}} {
         if {![info exists ::$variable]} {
             set ::$variable $default
         }
@@ -433,6 +448,9 @@ proc draw_cell {name} {
         }
         foreach {name side top bottom} $capacitors {
             set cap($name) [list $side $top $bottom]
+        }
+        foreach {name kind width length top bottom body} $resistors {
+            set res($name) [list $kind $width $length $top $bottom $body]
         }
 
         cellname create $cell_name
@@ -629,4 +647,45 @@ proc draw_cell {name} {
 
         write_cell $cell_name $out_dir
     }
+}
+
+# poly resistors
+# A straight resistor from the kit's generator, with its guard ring. The upper end reaches the
+# channel above and the lower end the channel below, and the ring's corner takes the body.
+# Pins are snapped to the grid, because an end contact's centre can fall between grid points
+# and a via1 box that rounds to 0.255 um gets no cut in the GDS.
+proc build_resistor {item} {
+    lassign $::res($item) kind width length top bottom body
+    lassign [make_cell sky130_fd_pr__$kind w $width l $length guard 1 full_metal 1] cell shapes
+    set ends [lsort -real -index 1 [dict get $shapes viali]]
+    if {[llength $ends] != 2} {
+        error "$item: expected two end contacts, found [llength $ends]"
+    }
+    set pins {}
+    foreach rect $ends net [list $bottom $top] direction {down up} {
+        lassign $rect x1 y1 x2 y2
+        lappend pins [list $net [on_grid [expr {($x1 + $x2) / 2.0}]] [on_grid [expr {($y1 + $y2) / 2.0}]] \
+            $direction via1]
+    }
+    lassign [ring_corner $shapes] corner_x corner_y
+    lappend pins [list $body [on_grid $corner_x] [on_grid $corner_y] down tap]
+    return [list $cell [extent $shapes] $pins {}]
+}
+
+# lower left corner of a generated guard ring
+proc ring_corner {shapes} {
+    set left 1e9
+    set bottom 1e9
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {![dict exists $shapes $layer]} continue
+        foreach rect [dict get $shapes $layer] {
+            lassign $rect x1 y1 x2 y2
+            if {$x1 < $left} {set left $x1; set corner_x [expr {($x1 + $x2) / 2.0}]}
+            if {$y1 < $bottom} {set bottom $y1; set corner_y [expr {($y1 + $y2) / 2.0}]}
+        }
+    }
+    if {![info exists corner_x]} {
+        error "no guard ring found"
+    }
+    return [list $corner_x $corner_y]
 }
