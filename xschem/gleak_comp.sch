@@ -10,7 +10,6 @@ N -380 -240 -120 -240 {}
 N -120 -240 100 -240 {}
 N 100 -240 100 -210 {}
 N 420 -240 420 -210 {}
-N 740 -240 740 -210 {}
 N 100 -240 420 -240 {}
 N 420 -240 740 -240 {}
 N 740 -240 1060 -240 {}
@@ -30,7 +29,6 @@ N -380 560 -120 560 {}
 N -120 560 100 560 {}
 N 100 560 100 590 {}
 N 420 560 420 590 {}
-N 740 560 740 590 {}
 N 100 560 420 560 {}
 N 420 560 740 560 {}
 N 740 560 1060 560 {}
@@ -57,8 +55,6 @@ N 2020 -380 2020 -300 {}
 N 2020 -300 2020 -270 {}
 N 2380 -410 2380 -380 {}
 N 2380 -380 2380 -270 {}
-N 1750 -360 1750 -380 {}
-N 1750 -380 2020 -380 {}
 N 1620 -70 1620 -20 {}
 N 1620 -20 1820 -20 {}
 N 1820 -20 2140 -20 {}
@@ -145,8 +141,6 @@ N 4540 -90 4580 -90 {}
 N 4540 -160 4360 -160 {}
 N 4360 -160 4260 -160 {}
 N 4620 -160 4720 -160 {}
-N 4360 -470 4360 -500 {}
-N 4360 -130 4360 -160 {}
 N 5220 -470 5220 -420 {}
 N 5220 -360 5220 -310 {}
 N 5220 -110 5220 -170 {}
@@ -301,34 +295,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 620 0 0 {name=CHM1 model=cap_mim_m3_1 W=2.
 T {two hold units, dither one fifth with parasitics} 130 647 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 620 0 0 {name=CHM2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 T {two hold units, dither one fifth with parasitics} 450 647 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -180 0 0 {name=CDP model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
-T {0.2 fs step on the held node} 1090 -153 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 620 0 0 {name=CDM model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
-T {0.2 fs step on the held node} 1090 647 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 -180 0 0 {name=CWHP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 770 -153 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 620 0 0 {name=CWHM
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 770 647 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 -10 0 0 {name=CWPP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 1330 17 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 790 0 0 {name=CWPM
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 1330 817 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -180 0 0 {name=CDP model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {0.2 fs step on the held node with its drawn wire} 1090 -153 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 620 0 0 {name=CDM model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {0.2 fs step on the held node with its drawn wire} 1090 647 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 -10 2 1 {name=MCPN
 L=0.15
 W=1.5
@@ -451,7 +421,7 @@ spiceprefix=X
 T {vgs 1.2 v, sized with the dither plate} 930 817 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -400 1400 0 0 {name=XSELNA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -463,10 +433,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} -370 1427 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} -370 1427 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} -400 1520 0 0 {name=XSELNB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -478,10 +448,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} -370 1547 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} -370 1547 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} -400 1270 0 0 {name=XSELPA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,10 +463,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} -370 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} -370 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} -70 1270 0 0 {name=XSELPB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -508,10 +478,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} -40 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} -40 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 300 1420 0 0 {name=XSELIN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -523,10 +493,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {minimum, drives two gates} 330 1447 0 0 0.2 0.2 {}
+T {drives the plate switches and the drawn wire} 330 1447 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 300 1280 0 0 {name=XSELIP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -538,7 +508,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 330 1307 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 330 1307 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 800 1420 0 0 {name=XDIN
 L=0.15
 W=0.42
@@ -571,7 +541,7 @@ spiceprefix=X
 T {hvt, across the supply in power-down} 830 1307 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1400 1400 0 0 {name=XHINA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -583,10 +553,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} 1430 1427 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} 1430 1427 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1400 1520 0 0 {name=XHINB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -598,10 +568,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} 1430 1547 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} 1430 1547 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1400 1270 0 0 {name=XHIPA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -613,10 +583,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 1430 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 1430 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 1730 1270 0 0 {name=XHIPB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -628,10 +598,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 1760 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 1760 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2100 1420 0 0 {name=XHIIN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -643,10 +613,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {minimum, drives two gates} 2130 1447 0 0 0.2 0.2 {}
+T {drives the plate switches and the drawn wire} 2130 1447 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2100 1280 0 0 {name=XHIIP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -658,10 +628,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 2130 1307 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 2130 1307 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2700 1400 0 0 {name=XLONA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -673,10 +643,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} 2730 1427 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} 2730 1427 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2700 1520 0 0 {name=XLONB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -688,10 +658,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {0.84 for the two-high stack} 2730 1547 0 0 0.2 0.2 {}
+T {two-high stack, twice 0.84 for the drawn wire} 2730 1547 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 2700 1270 0 0 {name=XLOPA
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -703,10 +673,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 2730 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 2730 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 3030 1270 0 0 {name=XLOPB
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -718,10 +688,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 3060 1297 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 3060 1297 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3400 1420 0 0 {name=XLOIN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -733,10 +703,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {minimum, drives two gates} 3430 1447 0 0 0.2 0.2 {}
+T {drives the plate switches and the drawn wire} 3430 1447 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 3400 1280 0 0 {name=XLOIP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -748,11 +718,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
-T {hvt, across the supply in power-down} 3430 1307 0 0 0.2 0.2 {}
+T {hvt, across the supply in power-down, doubled for the drawn wire} 3430 1307 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2000 -240 0 0 {name=MIP
 L=0.45
 W=12
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -763,11 +733,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
  body=VSS}
-T {lvt, 5.4 um2, tail keeps 0.27 v at ss_cold} 1970 -213 0 1 0.2 0.2 {}
+T {lvt, 5.4 um2 in two fingers, tail keeps 0.27 v at ss_cold} 1970 -213 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2400 -240 0 1 {name=MIM
 L=0.45
 W=12
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -778,7 +748,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
  body=VSS}
-T {lvt, 5.4 um2, tail keeps 0.27 v at ss_cold} 2430 -213 0 0 0.2 0.2 {}
+T {lvt, 5.4 um2 in two fingers, tail keeps 0.27 v at ss_cold} 2430 -213 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2020 -440 0 0 {name=RLN
 L=28
 model=res_high_po_0p35
@@ -838,18 +808,6 @@ model=nfet_01v8
 spiceprefix=X
  body=VSS}
 T {tail gate low in power-down} 1830 67 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2900 -170 0 0 {name=CWAP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 2930 -143 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1750 -330 0 0 {name=CWAN
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 1720 -303 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 4300 480 0 0 {name=XENN
 L=0.15
 W=0.42
@@ -928,7 +886,7 @@ T {lvt, gates near 1.4 v at ss_cold} 3690 -173 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3200 -310 0 0 {name=MX1
 L=0.3
 W=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -939,11 +897,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {cross pair, 0.6 um2 for matching} 3230 -283 0 0 0.2 0.2 {}
+T {cross pair, 0.6 um2 in two fingers for matching} 3230 -283 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3720 -310 0 1 {name=MX2
 L=0.3
 W=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -954,7 +912,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
  body=VSS}
-T {cross pair, 0.6 um2 for matching} 3690 -283 0 1 0.2 0.2 {}
+T {cross pair, 0.6 um2 in two fingers for matching} 3690 -283 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_hvt.sym} 3200 -470 0 0 {name=MY1
 L=0.15
 W=1
@@ -1045,18 +1003,6 @@ model=pfet_01v8_hvt
 spiceprefix=X
  body=VDD}
 T {hvt reset, settles within the 90 ns low} 3970 -233 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 -440 0 0 {name=CWO1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 4390 -413 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4360 -100 0 0 {name=CWO2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load} 4390 -73 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 3100 460 0 0 {name=XCKNA
 L=0.15
 W=0.84
@@ -1363,7 +1309,6 @@ C {lab_pin.sym} -420 -270 0 0 {name=l15 sig_type=std_logic lab=P1E}
 C {lab_pin.sym} -80 -270 2 0 {name=l16 sig_type=std_logic lab=P1EB}
 C {lab_pin.sym} 100 -150 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 3 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 -150 3 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -10 0 0 {name=l20 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 320 -10 2 0 {name=l21 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 150 20 3 0 {name=l22 sig_type=std_logic lab=VCM}
@@ -1371,13 +1316,11 @@ C {lab_pin.sym} 580 -10 0 0 {name=l23 sig_type=std_logic lab=HIB}
 C {lab_pin.sym} 620 20 3 0 {name=l24 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 880 -10 0 0 {name=l25 sig_type=std_logic lab=LO}
 C {lab_pin.sym} 920 20 3 0 {name=l26 sig_type=std_logic lab=VREFN}
-C {lab_pin.sym} 1300 20 3 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 -40 2 0 {name=l28 sig_type=std_logic lab=PLP}
 C {lab_pin.sym} -420 530 0 0 {name=l30 sig_type=std_logic lab=P1E}
 C {lab_pin.sym} -80 530 2 0 {name=l31 sig_type=std_logic lab=P1EB}
 C {lab_pin.sym} 100 650 3 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 650 3 0 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 650 3 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 790 0 0 {name=l35 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 320 790 2 0 {name=l36 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 150 820 3 0 {name=l37 sig_type=std_logic lab=VCM}
@@ -1385,7 +1328,6 @@ C {lab_pin.sym} 580 790 0 0 {name=l38 sig_type=std_logic lab=LOB}
 C {lab_pin.sym} 620 820 3 0 {name=l39 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 880 790 0 0 {name=l40 sig_type=std_logic lab=HI}
 C {lab_pin.sym} 920 820 3 0 {name=l41 sig_type=std_logic lab=VREFN}
-C {lab_pin.sym} 1300 820 3 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 760 2 0 {name=l43 sig_type=std_logic lab=PLM}
 C {lab_pin.sym} 1500 -240 1 0 {name=l44 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 1500 560 2 0 {name=l45 sig_type=std_logic lab=HM}
@@ -1397,7 +1339,6 @@ C {lab_pin.sym} 2020 -470 1 0 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -470 1 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2000 -440 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 -440 2 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1750 -300 3 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -130 1 0 {name=l54 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1580 -100 0 0 {name=l55 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1780 40 0 0 {name=l56 sig_type=std_logic lab=ENB}
@@ -1407,7 +1348,6 @@ C {lab_pin.sym} 3220 -500 1 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3700 -500 1 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 -90 0 0 {name=l60 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 3460 -60 3 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 -140 3 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 -460 1 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 -430 0 0 {name=l64 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 3920 -460 1 0 {name=l65 sig_type=std_logic lab=VDD}
@@ -1442,8 +1382,6 @@ C {lab_pin.sym} 4260 -500 0 0 {name=l91 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 4620 -260 1 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4620 -60 3 0 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4260 -160 0 0 {name=l95 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 4360 -410 3 0 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4360 -70 3 0 {name=l98 sig_type=std_logic lab=VSS}
 T {output latch} 5100 -640 0 0 0.5 0.5 {}
 C {lab_pin.sym} 5180 -500 0 0 {name=l99 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 5180 -390 0 0 {name=l100 sig_type=std_logic lab=QB}
