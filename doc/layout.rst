@@ -1,16 +1,17 @@
-Layout of the stage-1 integrator and its bias generator
-=======================================================
+Layout of the stage-1 integrator, its bias generator and the comparator
+=======================================================================
 
 gleak_integ1 is drawn by ``layout/gleak_integ1.tcl``, a Magic script that places the kit's
 device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them with plain
 boxes. The bias generator gleak_bias, whose outputs the integrator's step bench uses, is drawn
-the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
-``build/layout/gleak_integ1.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
-both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together.
+the same way by ``layout/gleak_bias.tcl``, and the comparator gleak_comp by
+``layout/gleak_comp.tcl``. ``make layout`` writes ``build/layout/gleak_integ1.gds``,
+``build/layout/gleak_bias.gds`` and ``build/layout/gleak_comp.gds``, and ``make core`` draws them
+and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the first two cells together.
 Device sizes, the capacitor array and the row contents are tables at the top of each script, so
 a changed cascode width or an added CMFB device is one line. The procs that paint, read the
-generated cells, build transistor items, place the rows, draw the spines and write the cell are
-shared in ``layout/draw.tcl``.
+generated cells, build transistor, capacitor and resistor items, place the rows, draw the
+spines and write the cell are shared in ``layout/draw.tcl``.
 
 .. image:: gleak_integ1_layout.png
    :alt: gleak_integ1 layout, capacitor array on top, transistor rows below, spines at both sides
@@ -156,3 +157,88 @@ to Cf1 equally on both sides, and about 93 fF goes to VSS through the shields. O
 329 fF and OUTM 299 fF, the difference coming mostly from the CAL unit and CMFB capacitor
 tracks near OUTP. The extracted core over mismatch (gain and offset, 30 samples at ff) is in
 the README.
+
+Comparator
+----------
+
+``layout/gleak_comp.tcl`` draws gleak_comp with the same procs, and one cell serves both
+comparators of the modulator. ``signoff/gleak_comp.toml`` signs it off on its own, with its
+decision-time row. The cell is 84.4 um wide and 294.8 um tall (24,875 um²). Rows, from the
+bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1, 2
+     - dither select, NMOS then PMOS (hvt)
+   * - 3, 4
+     - plate switches and input sampling switches, NMOS then PMOS
+   * - 5
+     - hold capacitors CHP1, CHP2, CHM2, CHM1 and dither capacitors CDP, CDM
+   * - 6
+     - load resistors RLN and RLP at the ends, input pair between them
+   * - 7
+     - latch pair ML2 and ML1 with the latch tail MCK between them
+   * - 8
+     - NMOS cross pair, with the output inverters' NMOS XDBN and XDN at the ends
+   * - 9
+     - PMOS cross pair, with the output inverters' PMOS at the ends
+   * - 10
+     - the four resets MR4, MR2, MR1, MR3
+   * - 11, 12
+     - strobe buffer, enable inverter, output latch, preamp tail MT and its bias switches
+
+P devices lie left of the centre line and M devices right. The preamp pair is two 6 um fingers
+a side, placed DP MIP MIM MIM MIP DP, and the NMOS cross pair two 1 um fingers a side, placed
+DX MX2 MX1 MX1 MX2 DX, so each pair has a common centroid. ML2 and ML1 sit mirrored between
+dummies, as do MY2 and MY1. The hold and dither capacitors are placed CHP1 CHP2 CDP CDM CHM2 CHM1,
+and the two 28 um resistors stand upright at either end of the input-pair row. Dummy
+transistors are shorted to VSS (NMOS) or VDD (PMOS).
+
+The hold nodes HP and HM, the preamp outputs AN and AP, the latch sources X2 and X1 and the
+latch outputs O2 and O1 are shielded. Each track lies between VSS tracks with an empty slot either
+side, and each spine between two VSS spines, so no clock track runs beside them. The resets have
+a row of their own for the same reason (failure note "Comparator threshold pulled by the latch
+clock on the first draw"). The schematic's AN and AP are xschem's net1 and net2, X1 and X2 its
+net5 and net6.
+
+The drawn cell made three changes to the schematic. The preamp pair and the NMOS cross pair are
+now two fingers each (W = 12 um and 2 um as before), so that the common centroid keeps the finger
+width that the model bins see. The dither select and the dither capacitors are larger, because
+the drawn wiring left too little dither at the strobe (failure note "Comparator dither lost to
+the drawn wiring").
+
+From ``signoff extract signoff/gleak_comp.toml gleak_comp``, the cell carries 992 fF of wiring.
+HP and HM carry 30.4 and 31.4 fF, AN and AP 17.0 and 16.7 fF, and O1 and O2 40.7 and 38.7 fF,
+mostly to VSS through the shields. The largest coupling onto any of these nodes from another
+signal is 3.9 fF, from TAIL to AP (3.5 fF to AN), and no clock or logic net couples more than
+0.35 fF onto them.
+
+From ``signoff run signoff/gleak_comp.toml -j 2`` at commit e342785 (SIGNOFF PASS), on the
+extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time
+   * - drc (KLayout deck and Magic full rules)
+     - no violation
+     - 5 s
+   * - lvs (netgen)
+     - 78 devices and 18 ports match
+     - 1 s
+   * - pex (Magic, capacitance only)
+     - 992 fF of wiring
+     - 1 s
+   * - comp_decide, decision time for 1 mV (limit 5 ns)
+     - 2.04 ns (tt), 2.78 ns (ss), 2.60 ns (ss_cold), 1.76 ns (ff), worst of the three input
+       common modes
+     - 59 s
+
+The comp bench of ``signoff/gleak.toml`` on the same extraction gives a threshold of -0.0017 FS
+with DEN low and dither shifts of 0.200 and 0.197 FS at tt, and shifts from 0.182 FS (ff) to
+0.206 FS (ss_cold) over the four corners.

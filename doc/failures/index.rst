@@ -4,7 +4,8 @@ Design failures
 Each note records a design failure met while building the first whole circuit, with what was
 seen, its cause and its fix. Every figure in these notes comes from the schematic (xschem
 netlists with estimated wire loads), simulated by ``signoff sim`` with the bench named here,
-except the layout notes, whose results come from the sign-off checks of the drawn integrator, and
+except the layout notes, whose results come from the sign-off checks and extractions of the drawn
+cells, and
 the notes on the calibration engine, whose figures come from the logic bench and the cal bench (RTL
 and model in Icarus), from Icarus runs of the same model and RTL outside the project, and from a
 behavioural run of the loop equations, and the note on the flow's run time,
@@ -79,3 +80,8 @@ whose figures come from the logs of the stock OpenROAD flow.
        extractions
    * - offset_word_range
      - cal at the four corners in sign-off runs, then logic
+   * - comp_layout_clock_coupling, comp_layout_dither_loss
+     - comp, on the extracted comparator, then ngspice runs outside signoff on edited copies of
+       the extraction
+   * - layout_resistor_via
+     - lvs of signoff/gleak_comp.toml
