@@ -53,16 +53,17 @@ logic takes it out of its output once the calibration is done.
 
 ## Results
 
-gleak_integ1 and gleak_bias are drawn (layout/*.tcl) and simulated from their extraction
-(capacitance only) in every bench that uses them. The comparators, the clock generator and
-gleak_integ2 are simulated from their schematics with estimated wire loads. The calibration and
+gleak_integ1, gleak_bias and gleak_comp are drawn (layout/*.tcl) and simulated from their
+extraction (capacitance only) in every bench that uses them. The clock generator and gleak_integ2
+are simulated from their schematics with estimated wire loads. The calibration and
 the tone test run on the model, whose parameters and OTA offset spread come from block runs at the
 same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
 calibration and ten seeds a case.
 
 The figures come from the sign-off run (`signoff run signoff/gleak.toml`) in the CI run of
-commit 94a22c7 on 2026-12-22, at the four corners, with three DC inputs for the modulator rows;
-the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
+commit 94a22c7 on 2026-12-22, before the comparator was drawn, so both comparators in it are
+simulated from their schematic. It ran at the four corners, with three DC inputs for the
+modulator rows; the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
 its margin and source, built by `make datasheet` from that run's record in doc/record.
 
 | Row | Limit | Worst figure | Source | Runs |
