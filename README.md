@@ -62,8 +62,9 @@ same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop
 calibration and ten seeds a case.
 
 The figures come from the sign-off run (`signoff run signoff/gleak.toml`) in the CI run of
-commit 94a22c7 on 2026-12-22, at the four corners, with three DC inputs for the modulator rows;
-the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
+commit 94a22c7 on 2026-12-22, before the comparator was drawn, so both comparators in it are
+simulated from their schematic. It ran at the four corners, with three DC inputs for the
+modulator rows; the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
 its margin and source, built by `make datasheet` from that run's record in doc/record.
 
 | Row | Limit | Worst figure | Source | Runs |
