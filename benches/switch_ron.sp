@@ -92,11 +92,14 @@ ipp3 0 x3.plp 0
 ipm3 0 x3.plm 0
 
 * mim units of the kit's model: sampling, CMFB of each stage, CAL, comparator hold
+* and dither. The comparator's hold node adds 30 fF of extracted wiring and about
+* 35 fF of preamp gate (65f below), and its dither plate 23 fF of wiring (25f)
 vunit unit 0 {(11.18 + sw_cap_mim_dw * 1e6) * (11.18 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
 vunitr1 unitr1 0 {(5 + sw_cap_mim_dw * 1e6) * (5 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
 vunitr2 unitr2 0 {(3.54 + sw_cap_mim_dw * 1e6) * (3.54 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
 vunitcal unitcal 0 {(2.24 + sw_cap_mim_dw * 1e6) * (2.24 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
-vunith unith 0 {(1.7 + sw_cap_mim_dw * 1e6) * (1.7 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
+vunith unith 0 {(2.4 + sw_cap_mim_dw * 1e6) * (2.4 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
+vunitd unitd 0 {(3.5 + sw_cap_mim_dw * 1e6) * (3.5 + sw_cap_mim_dw * 1e6) * sw_cap_mim_ca}
 
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
@@ -114,6 +117,8 @@ let ccal = v(unitcal)
 set ccal = "$&ccal"
 let ch = v(unith)
 set ch = "$&ch"
+let cd = v(unitd)
+set cd = "$&cd"
 set worst = 0
 
 * phi1, input, top-plate and comparator track switches at the input levels
@@ -143,7 +148,7 @@ end
 alter ihp3 dc = 1u
 op
 let r = (v(x3.hp) - v(vinp)) / 1u
-let rc = r * (3 * $ch + 10f) * 1e9
+let rc = r * (2 * $ch + $cd + 65f) * 1e9
 echo "track_60_ohm = $&r"
 alter ihp3 dc = 0
 if rc > $worst
@@ -171,7 +176,7 @@ end
 alter ihp3 dc = 1u
 op
 let r = (v(x3.hp) - v(vinp)) / 1u
-let rc = r * (3 * $ch + 10f) * 1e9
+let rc = r * (2 * $ch + $cd + 65f) * 1e9
 echo "track_75_ohm = $&r"
 alter ihp3 dc = 0
 if rc > $worst
@@ -199,7 +204,7 @@ end
 alter ihp3 dc = 1u
 op
 let r = (v(x3.hp) - v(vinp)) / 1u
-let rc = r * (3 * $ch + 10f) * 1e9
+let rc = r * (2 * $ch + $cd + 65f) * 1e9
 echo "track_90_ohm = $&r"
 alter ihp3 dc = 0
 if rc > $worst
@@ -227,7 +232,7 @@ end
 alter ihp3 dc = 1u
 op
 let r = (v(x3.hp) - v(vinp)) / 1u
-let rc = r * (3 * $ch + 10f) * 1e9
+let rc = r * (2 * $ch + $cd + 65f) * 1e9
 echo "track_105_ohm = $&r"
 alter ihp3 dc = 0
 if rc > $worst
@@ -255,7 +260,7 @@ end
 alter ihp3 dc = 1u
 op
 let r = (v(x3.hp) - v(vinp)) / 1u
-let rc = r * (3 * $ch + 10f) * 1e9
+let rc = r * (2 * $ch + $cd + 65f) * 1e9
 echo "track_120_ohm = $&r"
 alter ihp3 dc = 0
 if rc > $worst
@@ -303,7 +308,7 @@ end
 alter ipp3 dc = 1u
 op
 let r = (v(x3.plp) - v(vcm)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithvp_ohm = $&r"
 alter ipp3 dc = 0
 if rc > $worst
@@ -312,7 +317,7 @@ end
 alter ipm3 dc = 1u
 op
 let r = (v(x3.plm) - v(vcm)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithvm_ohm = $&r"
 alter ipm3 dc = 0
 if rc > $worst
@@ -533,7 +538,7 @@ alter vbp dc = $vd
 alter ipp3 dc = 1u
 op
 let r = (v(x3.plp) - v(vcm)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithvhp_ohm = $&r"
 alter ipp3 dc = 0
 if rc > $worst
@@ -544,7 +549,7 @@ alter vdith dc = $vd
 alter ipp3 dc = 1u
 op
 let r = (v(x3.plp) - v(vrefp)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithrpp_ohm = $&r"
 alter ipp3 dc = 0
 if rc > $worst
@@ -553,7 +558,7 @@ end
 alter ipm3 dc = 1u
 op
 let r = (v(x3.plm) - v(vrefn)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithrnm_ohm = $&r"
 alter ipm3 dc = 0
 if rc > $worst
@@ -563,7 +568,7 @@ alter vdith dc = 0
 alter ipp3 dc = 1u
 op
 let r = (v(x3.plp) - v(vrefn)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithrnp_ohm = $&r"
 alter ipp3 dc = 0
 if rc > $worst
@@ -572,7 +577,7 @@ end
 alter ipm3 dc = 1u
 op
 let r = (v(x3.plm) - v(vrefp)) / 1u
-let rc = r * ($ch + 5f) * 1e9
+let rc = r * ($cd + 25f) * 1e9
 echo "dithrpm_ohm = $&r"
 alter ipm3 dc = 0
 if rc > $worst

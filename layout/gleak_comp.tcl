@@ -6,10 +6,10 @@
 # side for a common centroid, so each finger keeps the width that the kit's model bins see.
 #   name     kind      W     L     fingers pieces  drain  gate   source body
 set devices {
-    MSPN     nfet_lvt  0.42  0.15  1   1   INP    P1E    HP     VSS
-    MSPP     pfet_lvt  0.42  0.35  1   1   HP     P1EB   INP    VDD
-    MSMN     nfet_lvt  0.42  0.15  1   1   INM    P1E    HM     VSS
-    MSMP     pfet_lvt  0.42  0.35  1   1   HM     P1EB   INM    VDD
+    MSPN     nfet_lvt  1.2   0.15  1   1   INP    P1E    HP     VSS
+    MSPP     pfet_lvt  1.2   0.35  1   1   HP     P1EB   INP    VDD
+    MSMN     nfet_lvt  1.2   0.15  1   1   INM    P1E    HM     VSS
+    MSMP     pfet_lvt  1.2   0.35  1   1   HM     P1EB   INM    VDD
 
     MCPN     nfet_lvt  1.5   0.15  1   1   VCM    SELB   PLP    VSS
     MCPP     pfet_lvt  3     0.35  1   1   PLP    SEL    VCM    VDD

@@ -229,7 +229,7 @@ C {iopin.sym} -1100 -360 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -1100 -320 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -400 -270 0 0 {name=MSPN
 L=0.15
-W=0.42
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -241,10 +241,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
  body=VSS}
-T {lvt, minimum size for 3 % injection gain} -430 -315 0 1 0.2 0.2 {}
+T {lvt, 1.2 um for Ron C of the hold node within 3 ns at ss_cold} -430 -315 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -100 -270 0 1 {name=MSPP
 L=0.35
-W=0.42
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,10 +256,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
  body=VDD}
-T {lvt, minimum size for 3 % injection gain} -70 -315 0 0 0.2 0.2 {}
+T {lvt, 1.2 um for Ron C of the hold node within 3 ns at ss_cold} -70 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -400 530 0 0 {name=MSMN
 L=0.15
-W=0.42
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,10 +271,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
  body=VSS}
-T {lvt, minimum size for 3 % injection gain} -430 485 0 1 0.2 0.2 {}
+T {lvt, 1.2 um for Ron C of the hold node within 3 ns at ss_cold} -430 485 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -100 530 0 1 {name=MSMP
 L=0.35
-W=0.42
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,7 +286,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
  body=VDD}
-T {lvt, minimum size for 3 % injection gain} -70 485 0 0 0.2 0.2 {}
+T {lvt, 1.2 um for Ron C of the hold node within 3 ns at ss_cold} -70 485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -180 0 0 {name=CHP1 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 T {two hold units, dither one fifth with parasitics} 130 -153 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -180 0 0 {name=CHP2 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}

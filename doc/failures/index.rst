@@ -87,3 +87,5 @@ whose figures come from the logs of the stock OpenROAD flow.
        the extraction
    * - layout_resistor_via
      - lvs of signoff/gleak_comp.toml
+   * - comp_track_switch_ron
+     - switch_ron at ss_cold and comp at tt and ff, on the extracted comparator
