@@ -185,6 +185,7 @@ let gap12_min_ns = gap12lo*1e9
 let gap12_max_ns = gap12hi*1e9
 let gap21_min_ns = gap21lo*1e9
 let gap21_max_ns = gap21hi*1e9
+let gap_min_ns = (gap12_min_ns + gap21_min_ns - abs(gap12_min_ns - gap21_min_ns))/2
 let early1_min_ns = early1lo*1e9
 let early1_max_ns = early1hi*1e9
 let early2_min_ns = early2lo*1e9
@@ -197,7 +198,7 @@ let idd_off_ua = -ioff*1e6
 let off_level_mv = vecmax(off)*1e3
 print edge_faults
 if edge_faults = 0
-  print gap12_min_ns gap12_max_ns gap21_min_ns gap21_max_ns
+  print gap12_min_ns gap12_max_ns gap21_min_ns gap21_max_ns gap_min_ns
   print early1_min_ns early1_max_ns early2_min_ns early2_max_ns
   print strobe_min_ns strobe_max_ns skew_ns idd_ua idd_off_ua off_level_mv
 end
