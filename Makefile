@@ -98,7 +98,7 @@ flow: packages netlists layout
 
 # drawn cells; a generator prints every box, so its output goes to a log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := gleak_integ1 gleak_bias
+DRAWN := gleak_integ1 gleak_bias gleak_clkgen
 
 # always redrawn (3 s), so that a patched copy of a script is never judged by an older GDS
 layout:

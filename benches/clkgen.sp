@@ -27,6 +27,18 @@ xc7 p2e 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
 xc8 p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
 xc9 strb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
 
+* top-level trunks to the integrators and comparators, estimated at 100 fF an output until
+* the top level is drawn; the cell's own wiring comes with its extraction
+ctrunk1 p1 0 100f
+ctrunk2 p1b 0 100f
+ctrunk3 p1e 0 100f
+ctrunk4 p1eb 0 100f
+ctrunk5 p2 0 100f
+ctrunk6 p2b 0 100f
+ctrunk7 p2e 0 100f
+ctrunk8 p2eb 0 100f
+ctrunk9 strb 0 100f
+
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(clk) v(en) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strb) v(vdd) i(vdd)
 
