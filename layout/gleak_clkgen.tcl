@@ -3,7 +3,7 @@
 # device sizes, as in the schematic, every device one finger
 # The lengths of the delay inverters, which set the early phases, the gaps and the strobe, were
 # chosen with the few fF of drawn wiring on their nodes, and differ between the phases where
-# that wiring does.
+# that wiring does. They sit on the 0.01 um grid to which the generator draws a gate.
 #   name     kind      W     L     fingers pieces  drain  gate   source body
 set devices {
     MP1      pfet_hvt  2     0.15  1   1   clkb   CLK    VDD    VDD
@@ -15,10 +15,10 @@ set devices {
     MN2      nfet      3     0.15  1   1   a1     CLK    a1_1   VSS
     MN3      nfet      3     0.15  1   1   a1_1   EN     a1_2   VSS
     MN4      nfet      3     0.15  1   1   a1_2   f2     VSS    VSS
-    MP5      pfet      0.84  0.795 1   1   d1a    a1     VDD    VDD
-    MN5      nfet      0.42  0.795 1   1   d1a    a1     VSS    VSS
-    MP6      pfet      0.84  0.795 1   1   d1b    d1a    VDD    VDD
-    MN6      nfet      0.42  0.795 1   1   d1b    d1a    VSS    VSS
+    MP5      pfet      0.84  0.8   1   1   d1a    a1     VDD    VDD
+    MN5      nfet      0.42  0.8   1   1   d1a    a1     VSS    VSS
+    MP6      pfet      0.84  0.8   1   1   d1b    d1a    VDD    VDD
+    MN6      nfet      0.42  0.8   1   1   d1b    d1a    VSS    VSS
     MP7      pfet_hvt  2     0.15  1   1   x1     a1     VDD    VDD
     MP8      pfet_hvt  2     0.15  1   1   x1     d1b    VDD    VDD
     MN7      nfet      2     0.15  1   1   x1     a1     x1_1   VSS
@@ -43,12 +43,12 @@ set devices {
     MN17     nfet      1     0.15  1   1   y1     VDD    y1t    VSS
     MP18     pfet_hvt  14    0.15  1   1   P1EB   y1t    VDD    VDD
     MN18     nfet      4     0.15  1   1   P1EB   y1t    VSS    VSS
-    MP19     pfet      0.84  0.71  1   1   g1a    P1     VDD    VDD
-    MN19     nfet      0.42  0.71  1   1   g1a    P1     VSS    VSS
-    MP20     pfet      0.84  0.71  1   1   g1b    g1a    VDD    VDD
-    MN20     nfet      0.42  0.71  1   1   g1b    g1a    VSS    VSS
-    MP21     pfet      0.84  0.71  1   1   f1     g1b    VDD    VDD
-    MN21     nfet      0.42  0.71  1   1   f1     g1b    VSS    VSS
+    MP19     pfet      0.84  0.73  1   1   g1a    P1     VDD    VDD
+    MN19     nfet      0.42  0.73  1   1   g1a    P1     VSS    VSS
+    MP20     pfet      0.84  0.73  1   1   g1b    g1a    VDD    VDD
+    MN20     nfet      0.42  0.73  1   1   g1b    g1a    VSS    VSS
+    MP21     pfet      0.84  0.73  1   1   f1     g1b    VDD    VDD
+    MN21     nfet      0.42  0.73  1   1   f1     g1b    VSS    VSS
 
     MP22     pfet_hvt  2     0.15  1   1   a2     clkb   VDD    VDD
     MP23     pfet_hvt  2     0.15  1   1   a2     EN     VDD    VDD
@@ -56,10 +56,10 @@ set devices {
     MN22     nfet      3     0.15  1   1   a2     clkb   a2_1   VSS
     MN23     nfet      3     0.15  1   1   a2_1   EN     a2_2   VSS
     MN24     nfet      3     0.15  1   1   a2_2   f1     VSS    VSS
-    MP25     pfet      0.84  0.785 1   1   d2a    a2     VDD    VDD
-    MN25     nfet      0.42  0.785 1   1   d2a    a2     VSS    VSS
-    MP26     pfet      0.84  0.785 1   1   d2b    d2a    VDD    VDD
-    MN26     nfet      0.42  0.785 1   1   d2b    d2a    VSS    VSS
+    MP25     pfet      0.84  0.79  1   1   d2a    a2     VDD    VDD
+    MN25     nfet      0.42  0.79  1   1   d2a    a2     VSS    VSS
+    MP26     pfet      0.84  0.79  1   1   d2b    d2a    VDD    VDD
+    MN26     nfet      0.42  0.79  1   1   d2b    d2a    VSS    VSS
     MP27     pfet_hvt  2     0.15  1   1   x2     a2     VDD    VDD
     MP28     pfet_hvt  2     0.15  1   1   x2     d2b    VDD    VDD
     MN27     nfet      2     0.15  1   1   x2     a2     x2_1   VSS
@@ -84,19 +84,19 @@ set devices {
     MN37     nfet      1     0.15  1   1   y2     VDD    y2t    VSS
     MP38     pfet_hvt  14    0.15  1   1   P2EB   y2t    VDD    VDD
     MN38     nfet      4     0.15  1   1   P2EB   y2t    VSS    VSS
-    MP39     pfet      0.84  0.665 1   1   g2a    P2     VDD    VDD
-    MN39     nfet      0.42  0.665 1   1   g2a    P2     VSS    VSS
-    MP40     pfet      0.84  0.665 1   1   g2b    g2a    VDD    VDD
-    MN40     nfet      0.42  0.665 1   1   g2b    g2a    VSS    VSS
-    MP41     pfet      0.84  0.665 1   1   f2     g2b    VDD    VDD
-    MN41     nfet      0.42  0.665 1   1   f2     g2b    VSS    VSS
+    MP39     pfet      0.84  0.68  1   1   g2a    P2     VDD    VDD
+    MN39     nfet      0.42  0.68  1   1   g2a    P2     VSS    VSS
+    MP40     pfet      0.84  0.68  1   1   g2b    g2a    VDD    VDD
+    MN40     nfet      0.42  0.68  1   1   g2b    g2a    VSS    VSS
+    MP41     pfet      0.84  0.68  1   1   f2     g2b    VDD    VDD
+    MN41     nfet      0.42  0.68  1   1   f2     g2b    VSS    VSS
 
-    MP42     pfet      0.84  0.6   1   1   d1c    d1b    VDD    VDD
-    MN42     nfet      0.42  0.6   1   1   d1c    d1b    VSS    VSS
-    MP43     pfet      0.84  0.6   1   1   d1d    d1c    VDD    VDD
-    MN43     nfet      0.42  0.6   1   1   d1d    d1c    VSS    VSS
-    MP44     pfet      0.84  0.6   1   1   d2c    d2b    VDD    VDD
-    MN44     nfet      0.42  0.6   1   1   d2c    d2b    VSS    VSS
+    MP42     pfet      0.84  0.57  1   1   d1c    d1b    VDD    VDD
+    MN42     nfet      0.42  0.57  1   1   d1c    d1b    VSS    VSS
+    MP43     pfet      0.84  0.57  1   1   d1d    d1c    VDD    VDD
+    MN43     nfet      0.42  0.57  1   1   d1d    d1c    VSS    VSS
+    MP44     pfet      0.84  0.57  1   1   d2c    d2b    VDD    VDD
+    MN44     nfet      0.42  0.57  1   1   d2c    d2b    VSS    VSS
     MP45     pfet_hvt  2     0.15  1   1   s1     a1     VDD    VDD
     MP46     pfet_hvt  2     0.15  1   1   s1     d1d    VDD    VDD
     MP47     pfet_hvt  2     0.15  1   1   s1     EN     VDD    VDD
@@ -111,15 +111,17 @@ set devices {
 set dummies {}
 
 # rows from the bottom, phase 1 left of the centre line and phase 2 mirrored to the right
-# The first two rows mix NMOS and PMOS. Each gap chain sits beside the NAND that it feeds, so
-# the chain of P2 lies left of the centre with the phase-1 NAND, and P1 and P2 cross only half
-# the cell to reach them. The early and strobe chains share a row with every gate that they drive. The CLK inverter and the strobe gate, which have no partner, sit
-# on the centre line, and the output drivers at the outer ends of the last two rows.
+# The first two rows mix NMOS and PMOS, each PMOS in its own well. Each gap chain sits beside the
+# NAND that it feeds, so the chain of P2 lies left of the centre with the phase-1 NAND, and P1
+# and P2 cross half the cell to reach theirs. The early and strobe chains share a row with every
+# gate that they drive. The CLK inverter and the strobe gates, which have no partner, sit on the
+# centre line, and the output drivers at the outer ends of the last two rows, each phase beside
+# its complement.
 set rows {
-    {nmos  VSS  {MN2 MP2 MN3 MP3 MN4 MP4 MN41 MP41 MN40 MP40 MN39 MP39
+    {mixed -    {MN2 MP2 MN3 MP3 MN4 MP4 MN41 MP41 MN40 MP40 MN39 MP39
                  MN1 MP1
                  MP19 MN19 MP20 MN20 MP21 MN21 MP24 MN24 MP23 MN23 MP22 MN22}}
-    {nmos  VSS  {MN5 MP5 MN6 MP6 MN8 MP8 MN7 MP7 MN42 MP42
+    {mixed -    {MN5 MP5 MN6 MP6 MN8 MP8 MN7 MP7 MN42 MP42
                  MN43 MP43 MN46 MP46 MN45 MP45 MN47 MP47 MN48 MP48
                  MP44 MN44 MP27 MN27 MP28 MN28 MP26 MN26 MP25 MN25}}
     {nmos  VSS  {MN10 MN12 MN16 MN18 MN9 MN11 MN15 MN17 MN13 MN14
@@ -127,6 +129,9 @@ set rows {
     {pmos  VDD  {MP10 MP12 MP16 MP18 MP9 MP11 MP15 MP17 MP13 MP14
                  MP34 MP33 MP37 MP35 MP31 MP29 MP38 MP36 MP32 MP30}}
 }
+
+# driver rows split between their halves
+set split {MN14 MP14}
 
 # the early and gap chains lowered, and the second strobe inverter and the strobe driver
 # flipped to take their gates from the channel above
@@ -139,9 +144,10 @@ set pairs {
     d1a d2a  d1b d2b  g1a g2a  g1b g2b  f1 f2  a1_1 a2_1  a1_2 a2_2  x1_1 x2_1  y1_1 y2_1
     CLK clkb  a1 a2  x1 x2  y1 y2  x1n x2n  y1n y2n  x1t x2t  y1t y2t  P1 P2  P1B P2B  P1E P2E  P1EB P2EB
 }
-# slow pairs that share a track height, and single nets placed next to their row
-set shared {d1a d1b g1a g1b f1}
-set near {d1c d1d s1}
+# slow nets placed next to their row, a pair by its phase-1 net, and the pair whose nets
+# cross the centre line
+set near {d1a d1b g1a g1b f1 d1c d1d s1}
+set crossing {P1 P2}
 
 set ports {CLK EN P1 P1B P1E P1EB P2 P2B P2E P2EB STRB VDD VSS}
 
@@ -195,6 +201,7 @@ proc channel_geometry {shapes} {
         [lsort -real -index 0 $above] $corner_x $corner_y]
 }
 
+# the shared reading, which refuses a gate contact on top
 proc mos_geometry {shapes} {
     lassign [channel_geometry $shapes] stripes below above corner_x corner_y
     if {[llength $above] > 0} {
@@ -251,38 +258,115 @@ proc build_item {item} {
     return [list $cell $bounds $pins $straps]
 }
 
-# Tracks are taken from the row's side of the channel outward, in the order of near and then
-# pairs, so that the slow nodes get the shortest stubs. The two nets of a shared pair lie in
-# opposite halves of the cell and take one track height, so that their stubs are equal, at the
-# cost of an empty track at the far side of the channel.
-proc channel_tracks {channel nets first_y} {
-    global track_pitch
+# The driver rows are split after the items in split, and their halves pushed out to the width
+# of the widest row, so that the output drivers stand at the cell's edges beside their spines.
+# The last item of each left half is widened by the gap, which place_rows then steps over.
+# Each channel's nets are then grouped into track slots, and tracks that share a height are
+# checked apart once placed.
+rename place_rows place_rows_shared
+proc place_rows {row_items widths channels centre spacing} {
+    set widest [tcl::mathfunc::max {*}$widths]
+    set spread_items {}
+    set spread_widths {}
+    foreach row $row_items width $widths {
+        lassign $row type well built
+        set gap [expr {$widest - $width}]
+        set index 0
+        foreach entry $built {
+            if {[lindex $entry 0] in $::split} {
+                lassign [lindex $entry 2] x1 y1 x2 y2
+                lset built $index 2 [list $x1 $y1 [expr {$x2 + $gap}] $y2]
+                set width $widest
+            }
+            incr index
+        }
+        lappend spread_items [list $type $well $built]
+        lappend spread_widths $width
+    }
+
+    set slotted {}
+    foreach pair $channels {
+        lassign $pair below above
+        lappend slotted [list [channel_slots $below] [channel_slots $above]]
+    }
+    set placed [place_rows_shared $spread_items $spread_widths $slotted $centre $spacing]
+    check_shared_tracks
+    return $placed
+}
+
+# Slots in the order of near and then pairs, so that the slow nodes get the shortest stubs. The
+# two nets of a pair lie in opposite halves of the cell and share a slot, so that their stubs
+# are equal and the channel is half as tall, except the crossing pair.
+proc channel_slots {nets} {
+    set order {}
+    foreach net $::near {
+        set index [lsearch -exact $::pairs $net]
+        if {$index >= 0} {
+            lappend order [lrange $::pairs $index [expr {$index + 1}]]
+        } else {
+            lappend order [list $net]
+        }
+    }
+    foreach {first second} $::pairs {
+        if {$first ni $::near} {lappend order [list $first $second]}
+    }
     set slots {}
     set placed {}
-    foreach {first second} $::pairs {
-        if {$first ni $::shared} continue
+    foreach group $order {
         set here {}
-        foreach net [list $first $second] {
+        foreach net $group {
             if {$net in $nets} {lappend here $net}
         }
-        lappend slots $here
+        if {[llength $here] == 0} continue
+        if {[lindex $group 0] in $::crossing} {
+            foreach net $here {lappend slots [list $net]}
+        } else {
+            lappend slots $here
+        }
         lappend placed {*}$here
     }
-    foreach net [concat $::near $::pairs $nets] {
-        if {$net ne "" && $net in $nets && $net ni $placed} {
+    foreach net $nets {
+        if {$net ne "" && $net ni $placed} {
             lappend slots [list $net]
-            lappend placed $net
         }
     }
-    set count [llength $nets]
+    return $slots
+}
+
+# slots taken from the row's side of the channel outward
+proc channel_tracks {channel slots first_y} {
+    global track_pitch
+    set count [llength $slots]
     set index 0
     foreach slot $slots {
-        if {[llength $slot] == 0} continue
         set position [expr {$channel % 2 == 0 ? $count - 1 - $index : $index}]
         foreach net $slot {
             dict set ::tracks [track_key $channel $net] [expr {$first_y + $position * $track_pitch}]
         }
         incr index
+    }
+}
+
+# a track runs from its net's spine to its farthest pin, so two on one height must stay apart
+proc check_shared_tracks {} {
+    set taken [dict create]
+    dict for {key track_y} $::tracks {
+        lassign $key channel net
+        if {![dict exists $::spans $key]} continue
+        lassign [dict get $::spans $key] xmin xmax
+        if {[dict exists $::spine_x $net]} {
+            set spine [dict get $::spine_x $net]
+            set xmin [expr {min($xmin, $spine)}]
+            set xmax [expr {max($xmax, $spine)}]
+        }
+        set height [list $channel $track_y]
+        if {[dict exists $taken $height]} {
+            lassign [dict get $taken $height] other a b
+            if {$xmin < $b + 1.0 && $a < $xmax + 1.0} {
+                error "$net and $other share a track in channel $channel and meet"
+            }
+        }
+        dict set taken $height [list $net $xmin $xmax]
     }
 }
 
