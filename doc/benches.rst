@@ -52,8 +52,10 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
        run at 1 mV either side of the threshold, with the inputs at the common mode vic
      - 12 to 17 s a run
    * - clkgen
-     - gap, early phase, strobe, skew and current figures
-     - 8 clocks, then power-down with CLK held low
+     - gap, early phase, strobe, skew and current figures, and gap_min_ns, the smaller of the
+       two gaps
+     - 8 clocks, then power-down with CLK held low, each output loaded by a kit MIM capacitor
+       and 100 fF for its top-level trunk
      - 12 to 16 s
    * - modulator
      - idd_ua, dc_error_fs_pct, agree_fs_pct, leak_error_pct, gain_error_pct, flop_misses

@@ -1,5 +1,5 @@
-Layout of the stage-1 integrator and its bias generator
-=======================================================
+Layout of the drawn cells
+=========================
 
 gleak_integ1 is drawn by ``layout/gleak_integ1.tcl``, a Magic script that places the kit's
 device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them with plain
@@ -156,3 +156,69 @@ to Cf1 equally on both sides, and about 93 fF goes to VSS through the shields. O
 329 fF and OUTM 299 fF, the difference coming mostly from the CAL unit and CMFB capacitor
 tracks near OUTP. The extracted core over mismatch (gain and offset, 30 samples at ff) is in
 the README.
+
+Clock generator
+---------------
+
+``layout/gleak_clkgen.tcl`` draws gleak_clkgen with the same procs and its own tables. The cell
+is 132.7 um wide and 98.4 um tall (13,057 um²) and holds its 96 devices in four rows, each
+device in its own tap ring, so VSS is its only ground. Phase 1 lies left of the centre line and
+phase 2 mirrored to the right, and the spines of phase-1 nets stand at the left edge and those
+of phase 2 at the right, at mirrored distances. Rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1 (NMOS and PMOS)
+     - the NAND of each phase with the gap chain that feeds it, so the chain driven by P2 sits
+       left with the phase-1 NAND, and the CLK inverter on the centre line
+   * - 2 (NMOS and PMOS)
+     - each phase's early chain, its late-phase NAND and the first strobe inverter (mirrored by
+       the load inverter MP44 and MN44), and on the centre line the rest of the strobe path
+   * - 3, 4
+     - the output drivers at the row ends, P1, P1B, P1E and P1EB from the left edge and P2EB,
+       P2E, P2B and P2 to the right edge, then the predrivers, transmission gates and
+       early-phase NANDs towards the centre
+
+Each phase thus stands beside its complement, and each driver beside the spine on which its
+trunk leaves. The two mixed rows keep every PMOS in its own n-well, 1.3 um from the next.
+
+The early, gap and strobe delays come from small long-channel inverters, whose nodes carry about
+10 fF of their own, so the script keeps each chain and the gates that it drives on one channel
+with no spine. Four of draw.tcl's procs are wrapped in the script for this: chain devices bring
+their drains and sources down beside their gates, the second strobe inverter and the strobe
+driver take their gates from the channel above, slow nodes take the tracks next to their row
+with both phases of a pair at one height, and the two driver rows are split and pushed out to
+the cell's edges. The slow nodes carry 4.5 to 7.6 fF of wiring, and the inverter lengths were
+set on the extraction (failure note "Clock generator delays on the drawn wiring"). The largest
+coupling onto a slow node from another signal is 1.3 fF (a1 onto d1b, f2 onto g2b). Among the
+outputs it is 5.6 fF between P1E and P1EB, which switch oppositely, and 7.1 fF from EN onto
+STRB. P1 and P2 cross half the cell to their gap chains and carry 36 fF of wiring against 18 to
+22 fF on the other outputs.
+
+The schematic no longer carries the 100 fF trunk estimates on its nine outputs. The clkgen bench
+adds them as ideal capacitors beside its kit MIM loads until the top level is drawn.
+
+From ``signoff run signoff/gleak_clkgen.toml`` at commit 8dddad0 (SIGNOFF PASS), on the
+extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time
+   * - drc (KLayout deck and Magic full rules)
+     - no violation
+     - 4.7 s
+   * - lvs (netgen)
+     - 96 devices and 13 ports match
+     - 1.2 s
+   * - pex (Magic, capacitance only)
+     - 991.7 fF of wiring
+     - 1.1 s
+   * - clk_gap, smaller of the two non-overlap gaps (2 to 4 ns)
+     - 2.75 ns (tt), 3.58 ns (ss), 3.65 ns (ss_cold), 2.33 ns (ff)
+     - 16.8 s

@@ -19,6 +19,8 @@ whose figures come from the logs of the stock OpenROAD flow.
      - clkgen
    * - clkgen_fast_cold
      - clkgen, at ff with 1.9 V and -40 C
+   * - clkgen_drawn_delay_wiring
+     - clkgen at tt, ss and ff, each also at -40 C, on the extracted clock generator
    * - comp_preamp_headroom
      - operating points of single devices at ss, -40 C, 1.7 V, then comp
    * - comp_sample_injection, comp_bench_search

@@ -53,9 +53,9 @@ logic takes it out of its output once the calibration is done.
 
 ## Results
 
-gleak_integ1 and gleak_bias are drawn (layout/*.tcl) and simulated from their extraction
-(capacitance only) in every bench that uses them. The comparators, the clock generator and
-gleak_integ2 are simulated from their schematics with estimated wire loads. The calibration and
+gleak_integ1, gleak_bias and gleak_clkgen are drawn (layout/*.tcl) and simulated from their
+extraction (capacitance only) in every bench that uses them. The comparators and gleak_integ2
+are simulated from their schematics with estimated wire loads. The calibration and
 the tone test run on the model, whose parameters and OTA offset spread come from block runs at the
 same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
 calibration and ten seeds a case.
@@ -132,12 +132,13 @@ minutes on a slower one.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines
-(`signoff help`). Two configurations are signed off:
+(`signoff help`). Three configurations are signed off:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/gleak.toml | models | every bench of the whole modulator at the tt, ss, ss_cold and ff corners, with the drawn cells extracted, and the planted circuit faults |
 | signoff/gleak_integ1.toml | analog | DRC, LVS and extraction of gleak_integ1 and gleak_bias, the stage-1 settling row on their extraction at four corners, and the planted layout fault |
+| signoff/gleak_clkgen.toml | analog | DRC, LVS and extraction of gleak_clkgen, and its smaller non-overlap gap on the extraction at four corners |
 
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which also lists every part of
@@ -169,7 +170,7 @@ its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches without mismatch |
-| `make layout` | draws the stage-1 integrator and the bias generator into build/layout with Magic |
+| `make layout` | draws the stage-1 integrator, the bias generator and the clock generator into build/layout with Magic |
 | `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
 | `make layout-plot` | redraws doc/gleak_integ1_layout.png from the drawn GDS |
 | `make model CORNER=ss` | the model's parameters from block runs at one corner, printed with their sources (doc/model.rst) |
@@ -198,7 +199,7 @@ and OpenROAD with the stock flow under `FLOW_HOME`, and gnuplot, with the SKY130
 | rtl | gleak_digital, the calibration engine |
 | tb | Icarus testbenches around the model: the logic bench, the reset test, the DC and calibration benches |
 | flow | the OpenROAD flow configuration, constraints and run script of gleak_digital |
-| layout | the Magic scripts that draw the stage-1 integrator and the bias generator, and the plot script |
+| layout | the Magic scripts that draw the stage-1 integrator, the bias generator and the clock generator, and the plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record, design notes, the datasheet and the sign-off record it is built from |
