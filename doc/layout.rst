@@ -187,8 +187,9 @@ trunk leaves. The two mixed rows keep every PMOS in its own n-well, 1.3 um from 
 
 The early, gap and strobe delays come from small long-channel inverters, whose nodes carry about
 10 fF of their own, so the script keeps each chain and the gates that it drives on one channel
-with no spine. Four of draw.tcl's procs are wrapped in the script for this: chain devices bring
-their drains and sources down beside their gates, the second strobe inverter and the strobe
+with no spine. For this it replaces or wraps mos_geometry, build_item, place_rows and
+channel_tracks after sourcing draw.tcl, which itself is unchanged. Chain devices bring their
+drains and sources down beside their gates, the second strobe inverter and the strobe
 driver take their gates from the channel above, slow nodes take the tracks next to their row
 with both phases of a pair at one height, and the two driver rows are split and pushed out to
 the cell's edges. The slow nodes carry 4.5 to 7.6 fF of wiring, and the inverter lengths were
