@@ -27,6 +27,18 @@ xc7 p2e 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
 xc8 p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1 m=1
 xc9 strb 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
 
+* top-level trunks to the integrators and comparators, estimated at 100 fF an output until
+* the top level is drawn; the cell's own wiring comes with its extraction
+ctrunk1 p1 0 100f
+ctrunk2 p1b 0 100f
+ctrunk3 p1e 0 100f
+ctrunk4 p1eb 0 100f
+ctrunk5 p2 0 100f
+ctrunk6 p2b 0 100f
+ctrunk7 p2e 0 100f
+ctrunk8 p2eb 0 100f
+ctrunk9 strb 0 100f
+
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 .save v(clk) v(en) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strb) v(vdd) i(vdd)
 
@@ -185,6 +197,7 @@ let gap12_min_ns = gap12lo*1e9
 let gap12_max_ns = gap12hi*1e9
 let gap21_min_ns = gap21lo*1e9
 let gap21_max_ns = gap21hi*1e9
+let gap_min_ns = (gap12_min_ns + gap21_min_ns - abs(gap12_min_ns - gap21_min_ns))/2
 let early1_min_ns = early1lo*1e9
 let early1_max_ns = early1hi*1e9
 let early2_min_ns = early2lo*1e9
@@ -197,7 +210,7 @@ let idd_off_ua = -ioff*1e6
 let off_level_mv = vecmax(off)*1e3
 print edge_faults
 if edge_faults = 0
-  print gap12_min_ns gap12_max_ns gap21_min_ns gap21_max_ns
+  print gap12_min_ns gap12_max_ns gap21_min_ns gap21_max_ns gap_min_ns
   print early1_min_ns early1_max_ns early2_min_ns early2_max_ns
   print strobe_min_ns strobe_max_ns skew_ns idd_ua idd_off_ua off_level_mv
 end

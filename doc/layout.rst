@@ -1,5 +1,15 @@
 Layout of the integrators and the bias generator
 =========================================Device sizes, the capacitor array and the row contents are tables at the top of each script, so
+Layout of the drawn cells
+=========================
+
+gleak_integ1 is drawn by ``layout/gleak_integ1.tcl``, a Magic script that places the kit's
+device generators (``sky130::*_draw`` through ``magic::gencell``) and wires them with plain
+boxes. The bias generator gleak_bias, whose outputs the integrator's step bench uses, is drawn
+the same way by ``layout/gleak_bias.tcl``. ``make layout`` writes
+``build/layout/gleak_integ1.gds`` and ``build/layout/gleak_bias.gds``, and ``make core`` draws
+both and runs ``signoff run signoff/gleak_integ1.toml``, which signs off the two cells together.
+Device sizes, the capacitor array and the row contents are tables at the top of each script, so
 a changed cascode width or an added CMFB device is one line. The procs that paint, read the
 generated cells, build transistor, capacitor and resistor items, place the rows, draw the
 spines and write the cell are shared in ``layout/draw.tcl``.
@@ -261,6 +271,14 @@ Comparator
 comparators of the modulator. ``signoff/gleak_comp.toml`` signs it off on its own, with its
 decision-time row. The cell is 84.4 um wide and 294.8 um tall (24,875 um²). Rows, from the
 bottom:
+Clock generator
+---------------
+
+``layout/gleak_clkgen.tcl`` draws gleak_clkgen with the same procs and its own tables. The cell
+is 132.7 um wide and 98.4 um tall (13,057 um²) and holds its 96 devices in four rows, each
+device in its own tap ring, so VSS is its only ground. Phase 1 lies left of the centre line and
+phase 2 mirrored to the right, and the spines of phase-1 nets stand at the left edge and those
+of phase 2 at the right, at mirrored distances. Rows, from the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +331,38 @@ signal is 3.9 fF, from TAIL to AP (3.5 fF to AN), and no clock or logic net coup
 0.35 fF onto them.
 
 From ``signoff run signoff/gleak_comp.toml -j 2`` at commit e342785 (SIGNOFF PASS), on the
+   * - 1 (NMOS and PMOS)
+     - the NAND of each phase with the gap chain that feeds it, so the chain driven by P2 sits
+       left with the phase-1 NAND, and the CLK inverter on the centre line
+   * - 2 (NMOS and PMOS)
+     - each phase's early chain, its late-phase NAND and the first strobe inverter (mirrored by
+       the load inverter MP44 and MN44), and on the centre line the rest of the strobe path
+   * - 3, 4
+     - the output drivers at the row ends, P1, P1B, P1E and P1EB from the left edge and P2EB,
+       P2E, P2B and P2 to the right edge, then the predrivers, transmission gates and
+       early-phase NANDs towards the centre
+
+Each phase thus stands beside its complement, and each driver beside the spine on which its
+trunk leaves. The two mixed rows keep every PMOS in its own n-well, 1.3 um from the next.
+
+The early, gap and strobe delays come from small long-channel inverters, whose nodes carry about
+10 fF of their own, so the script keeps each chain and the gates that it drives on one channel
+with no spine. For this it replaces or wraps mos_geometry, build_item, place_rows and
+channel_tracks after sourcing draw.tcl, which itself is unchanged. Chain devices bring their
+drains and sources down beside their gates, the second strobe inverter and the strobe
+driver take their gates from the channel above, slow nodes take the tracks next to their row
+with both phases of a pair at one height, and the two driver rows are split and pushed out to
+the cell's edges. The slow nodes carry 4.5 to 7.6 fF of wiring, and the inverter lengths were
+set on the extraction (failure note "Clock generator delays on the drawn wiring"). The largest
+coupling onto a slow node from another signal is 1.3 fF (a1 onto d1b, f2 onto g2b). Among the
+outputs it is 5.6 fF between P1E and P1EB, which switch oppositely, and 7.1 fF from EN onto
+STRB. P1 and P2 cross half the cell to their gap chains and carry 36 fF of wiring against 18 to
+22 fF on the other outputs.
+
+The schematic no longer carries the 100 fF trunk estimates on its nine outputs. The clkgen bench
+adds them as ideal capacitors beside its kit MIM loads until the top level is drawn.
+
+From ``signoff run signoff/gleak_clkgen.toml`` at commit 8dddad0 (SIGNOFF PASS), on the
 extracted layout:
 
 .. list-table::
@@ -338,3 +388,13 @@ extracted layout:
 The comp bench of ``signoff/gleak.toml`` on the same extraction gives a threshold of -0.0017 FS
 with DEN low and dither shifts of 0.200 and 0.197 FS at tt, and shifts from 0.182 FS (ff) to
 0.206 FS (ss_cold) over the four corners.
+     - 4.7 s
+   * - lvs (netgen)
+     - 96 devices and 13 ports match
+     - 1.2 s
+   * - pex (Magic, capacitance only)
+     - 991.7 fF of wiring
+     - 1.1 s
+   * - clk_gap, smaller of the two non-overlap gaps (2 to 4 ns)
+     - 2.75 ns (tt), 3.58 ns (ss), 3.65 ns (ss_cold), 2.33 ns (ff)
+     - 16.8 s

@@ -134,7 +134,7 @@ minutes on a slower one.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines
-(`signoff help`). Two configurations are signed off:
+(`signoff help`). Three configurations are signed off:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
