@@ -26,4 +26,15 @@ cwd1m D1M VSS 10f
 cwy1 Y1 VSS 5f
 cwy2 Y2 VSS 5f
 
+* clock trunks from gleak_clkgen to the four cells, until the top level is drawn
+cwp1 P1 VSS 100f
+cwp1b P1B VSS 100f
+cwp1e P1E VSS 100f
+cwp1eb P1EB VSS 100f
+cwp2 P2 VSS 100f
+cwp2b P2B VSS 100f
+cwp2e P2E VSS 100f
+cwp2eb P2EB VSS 100f
+cwstrb STRB VSS 100f
+
 .ends gleak_mod
