@@ -46,6 +46,20 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - settle_us
      - gleak_bias loaded by both integrators and both comparators, from EN rising
      - 18 to 21 s
+   * - bias_wake
+     - settle_us
+     - gleak_bias alone, each output loaded by MOS capacitors that copy the gates it drives in
+       the modulator (full channel under each gate, so the load errs high), from EN rising
+     - 2 s
+   * - kickback
+     - kickback_fs, kickback_left_fs
+     - two equal stage-1 integrators with the real clock generator, each read by its own
+       comparator, the second comparator's strobe held low and both integrators' DAC taken from
+       the first comparator. The largest difference of their outputs within 5 ns of the strobe,
+       over six clocks at 0.1 FS, is the kick, and what is left of it at the next sampling
+       instant is printed beside it. The stage-2 sampling capacitor is left off v1, so the kick
+       reads high.
+     - 57 s at tt
    * - comp
      - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
      - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
@@ -167,7 +181,8 @@ wire and gate loads. The two comparators are one cell, so one instance stands fo
      - Capacitor
    * - input and comparator track switches
      - 0.6, 0.75, 0.9, 1.05, 1.2
-     - Cs1 or Cs2, or the two hold units with the dither unit
+     - Cs1 or Cs2, or the two hold units with the dither unit, 30 fF of extracted wiring and
+       about 35 fF of preamp gate
    * - top plate, summing node
      - 0.5
      - Cs with the summing-node wire
@@ -185,7 +200,7 @@ wire and gate loads. The two comparators are one cell, so one instance stands fo
      - the CMFB unit of each stage
    * - comparator dither plates to VCM, VREFP and VREFN, each sign
      - 0.9, 1.3, 0.5
-     - one dither unit
+     - one dither unit and 23 fF of extracted wiring
    * - reset of the summing nodes and the outputs
      - 0.5, 0.9
      - Cf

@@ -25,14 +25,14 @@ logic takes it out of its output once the calibration is done.
   gleak_clkgen: phi1, phi2, early phases, strobe      gleak_bias: VBN VBNC VBP VBPC from IBIAS
 ```
 
-| Cell | Contents |
-|---|---|
-| gleak_integ1 | folded-cascode OTA with SC CMFB, Cs1 = 1 pF and Cf1 = 2 pF a side, bottom-plate switches, CAL select, reset, DAC gates |
-| gleak_integ2 | the same topology at half size, Cs2 on v1, Cd21 on y1 and Cd22 on y2 |
-| gleak_comp | preamp, resettable latch and output latch, dither capacitor enabled by DEN (used twice) |
-| gleak_clkgen | non-overlapping two-phase clock with early phases, complements and the comparator strobe |
-| gleak_bias | cascode mirrors from the 10 uA input, with power-down |
-| gleak_mod | the modulator, hand-written SPICE above the leaf cells |
+| Cell | Contents | Drawn |
+|---|---|---|
+| gleak_integ1 | folded-cascode OTA with SC CMFB, Cs1 = 1 pF and Cf1 = 2 pF a side, bottom-plate switches, CAL select, reset, DAC gates | layout/gleak_integ1.tcl |
+| gleak_integ2 | the same topology at half size, Cs2 on v1, Cd21 on y1 and Cd22 on y2 | layout/gleak_integ2.tcl |
+| gleak_comp | preamp, resettable latch and output latch, dither capacitor enabled by DEN (used twice) | layout/gleak_comp.tcl |
+| gleak_clkgen | non-overlapping two-phase clock with early phases, complements and the comparator strobe | layout/gleak_clkgen.tcl |
+| gleak_bias | cascode mirrors from the 10 uA input, with power-down | layout/gleak_bias.tcl |
+| gleak_mod | the modulator, hand-written SPICE above the leaf cells, with estimated loads on the wires between them | not drawn |
 
 ## Ports of gleak_mod
 
@@ -53,10 +53,9 @@ logic takes it out of its output once the calibration is done.
 
 ## Results
 
-gleak_integ1, gleak_integ2 and gleak_bias are drawn (layout/*.tcl) and simulated from their
-extraction (capacitance only) in every bench that uses them. The comparators and the clock
-generator are simulated from their schematics with estimated wire loads. The figures below are
-older than the stage-2 layout and take gleak_integ2 from its schematic. The calibration and
+Every leaf cell is drawn (layout/*.tcl) and simulated from its extraction (capacitance only) in
+every bench. The wires between the cells in gleak_mod, which is not drawn yet, keep estimated
+loads (clock trunks 100 fF, v1 and the stage-1 decisions 10 fF). The calibration and
 the tone test run on the model, whose parameters and OTA offset spread come from block runs at the
 same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop input during the
 calibration and ten seeds a case.
@@ -139,7 +138,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Configuration | Kind | What it holds |
 |---|---|---|
 | signoff/gleak.toml | models | every bench of the whole modulator at the tt, ss, ss_cold and ff corners, with the drawn cells extracted, and the planted circuit faults |
-| signoff/gleak_integ1.toml | analog | DRC, LVS and extraction of gleak_integ1 and gleak_bias, the stage-1 settling row on their extraction at four corners, and the planted layout fault |
+| signoff/gleak_integ1.toml | analog | DRC, LVS and extraction of gleak_integ1 (with the gleak_bias that its bench uses), the stage-1 settling row at four corners, and a planted layout fault |
+| signoff/gleak_integ2.toml | analog | the same for gleak_integ2, with its phase-margin row and a planted layout fault |
+| signoff/gleak_comp.toml | analog | the same for gleak_comp, with its decision-time row |
+| signoff/gleak_clkgen.toml | analog | the same for gleak_clkgen, with its smallest non-overlap gap |
+| signoff/gleak_bias.toml | analog | the same for gleak_bias, with its wake-up row into copies of the gates it drives |
 | signoff/gleak_integ2.toml | analog | DRC, LVS and extraction of gleak_integ2 and gleak_bias, the stage-2 phase margin row on their extraction at four corners, and a planted layout fault |
 
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -158,7 +161,7 @@ make typ     # the whole modulator on transistors at tt, three DC inputs
 
 Each first runs `make packages`, which installs the Debian packages that the make targets use
 (through sudo when not run as root), and `make typ` then netlists the schematics and draws the
-stage-1 integrator and the bias generator into build/. `make typ` prints each row it judges, and
+five leaf cells into build/. `make typ` prints each row it judges, and
 its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an empty HOME,
 `make test` took 17 s and `make typ` 525 s, on a machine of this kind busy with a sign-off run.
 
@@ -172,9 +175,9 @@ its run folders are in build/signoff. In a fresh clone of commit b2dc0df with an
 | `make netlists` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole modulator on transistors at tt, DC inputs of -0.5, 0 and +0.5 FS |
 | `make corners CORNER=ss` | the same at one corner, with the gain, settling, stability and wake-up benches without mismatch |
-| `make layout` | draws both integrators and the bias generator into build/layout with Magic |
-| `make core` | draws them and runs `signoff run signoff/gleak_integ1.toml` |
-| `make layout-plot` | redraws doc/gleak_integ1_layout.png and doc/gleak_integ2_layout.png from the drawn GDS |
+| `make layout` | draws the five leaf cells into build/layout with Magic |
+| `make core` | draws them and runs `signoff run` on each analog configuration, one cell signed off alone in each (doc/layout.rst) |
+| `make layout-plot` | redraws doc/gleak_*_layout.png from the drawn GDS |
 | `make model CORNER=ss` | the model's parameters from block runs at one corner, printed with their sources (doc/model.rst) |
 | `make record` | after a `signoff run signoff/gleak.toml` in this tree, copies its spec table into doc/record, with the commit whose files made it (`RUN=` and `COMMIT=` name another run folder and its commit) |
 | `make datasheet` | builds doc/datasheet.rst from doc/record, the pending list and the port tables |
