@@ -30,11 +30,18 @@ proc model_run::spice_deck {root template folder} {
     set lines [split [read $fh] "\n"]
     close $fh
 
+    set netlist [require_env SIGNOFF_NETLIST]
+    set supplied [subcircuits $netlist]
     set out [list [lindex $lines 0] \
         ".include [require_env SIGNOFF_HEADER]" \
-        ".include [require_env SIGNOFF_NETLIST]"]
+        ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line - path] && [file pathtype $path] eq "relative"} {
+            # a cell that signoff supplies, such as the kit flip-flop from its layout, is not
+            # read a second time from the template's own copy
+            if {[string tolower [file rootname [file tail $path]]] in $supplied} {
+                continue
+            }
             set line ".include [file join $root $path]"
         }
         lappend out $line
@@ -47,6 +54,18 @@ proc model_run::spice_deck {root template folder} {
     puts $fh [join $out "\n"]
     close $fh
     return $deck
+}
+
+# names of the subcircuits that a netlist defines, in lower case
+proc model_run::subcircuits {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set names {}
+    foreach {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
 }
 
 proc model_run::ngspice {deck folder} {
