@@ -50,7 +50,7 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - settle_us
      - gleak_bias alone, each output loaded by MOS capacitors that copy the gates it drives in
        the modulator (full channel under each gate, so the load errs high), from EN rising
-     - 2 s
+     - 2 s (signoff/gleak_bias.toml)
    * - kickback
      - kickback_fs, kickback_left_fs
      - two equal stage-1 integrators with the real clock generator, each read by its own
@@ -59,7 +59,7 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
        over six clocks at 0.1 FS, is the kick, and what is left of it at the next sampling
        instant is printed beside it. The stage-2 sampling capacitor is left off v1, so the kick
        reads high.
-     - 57 s at tt
+     - 78 to 85 s
    * - comp
      - decide_ns, dither_pos_fs, dither_neg_fs, dither_off_fs
      - thresholds by bisection in 12 fixed steps with the real strobe timing, then a four-clock
@@ -113,6 +113,14 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
        step response.
      - 37 to 50 s, 32 to 33 s in runs of commits bd2fe43 and d8f9308, four at a time on a
        shared machine
+
+In the CI run of commit 707d4cc, with every cell extracted and eight runs sharing the eight
+cores, the modulator runs took 473 to 593 s, the cal bench 566 to 587 s a corner, cal_dither 119
+to 171 s, startup 72 to 88 s, kickback 78 to 85 s, cm_step1 and cm_step2 41 to 45 s and 63 to
+68 s, ota1_gain 12 to 21 s, integ1_step 27 to 28 s, integ1_loop and integ2_loop 18 to 25 s and
+12 to 15 s, ratio1 10 to 17 s, comp 7 to 11 s, clkgen 7 to 9 s, bias_settle 7 to 11 s,
+switch_ron 9 s, powerdown 3 to 5 s, logic 27 s and flow 468 s. The benches took 1638 s and the
+faults 742 s.
 
 The times are the wall time of one run in the CI run of commit 8c4b5dc on a clean clone, with
 the extracted gleak_integ1 and gleak_bias and eight runs sharing the eight cores, except where a

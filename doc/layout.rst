@@ -342,4 +342,130 @@ The routing was not compacted to bring this down.
 .. image:: gleak_bias_layout.png
    :alt: gleak_bias layout, five rows of devices, spines on the left
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+From the CI run of commit 707d4cc on a clean clone (``signoff run`` of each analog configuration,
+each SIGNOFF PASS), on the extracted layouts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - Row: tt, ss, ss_cold, ff
+     - Layout fault
+   * - gleak_integ1
+     - 63,433 um²
+     - 2777 fF
+     - integ1_settle: 42.3, 51.8, 40.4, 44.3 ns
+     - caught by lvs
+   * - gleak_integ2
+     - 51,371 um²
+     - 2221 fF
+     - integ2_pm: 91.6, 94.0, 98.2, 90.3 degrees
+     - caught by lvs
+   * - gleak_comp
+     - 24,875 um²
+     - 992 fF
+     - comp_decide, worst of three input common modes: 2.04, 2.81, 2.59, 1.75 ns
+     -
+   * - gleak_clkgen
+     - 13,057 um²
+     - 992 fF
+     - clk_gap: 2.75, 3.58, 3.65, 2.33 ns
+     -
+   * - gleak_bias
+     - 2,613 um²
+     - 211 fF
+     - bias_wake: 0.111, 0.118, 0.134, 0.115 us
+     -
+
+Every cell passes both DRC decks and LVS. In that run drc took 4.5 to 6.8 s a configuration,
+lvs and pex 0.7 to 1.9 s each, the rows 1.5 s (bias_wake) to 26.8 s (integ1_settle) with the
+configuration's runs in parallel, and each layout fault 9 to 10 s. ``make core`` ran all five in
+198 s on the tree of commit 54e9602, two jobs each, beside one modulator run.
+
+The benches of signoff/gleak.toml moved as follows between the CI run of commit 94a22c7, where the
+comparators, the clock generator and gleak_integ2 were simulated from their schematics with
+estimated wire loads, and that of commit 707d4cc, where every cell is extracted. Worst figures
+over the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematics (94a22c7)
+     - Extracted (707d4cc)
+   * - comp_decide
+     - at most 5 ns
+     - 1.11 ns
+     - 2.81 ns
+   * - comp_dither_pos, comp_dither_neg
+     - 0.16 to 0.24 FS
+     - 0.191, 0.191 FS
+     - 0.181, 0.177 FS
+   * - comp_dither_off
+     - +-0.01 FS
+     - -0.0001 FS
+     - -0.0030 FS
+   * - comp_offset_mismatch, mean and 3 sigma
+     - +-0.025 FS
+     - -0.0136 FS
+     - -0.0159 FS
+   * - comp_kickback
+     - at most 0.085 FS
+     -
+     - 7.6e-5 FS (ss_cold)
+   * - clk_gap21_min at ff
+     - 2 to 4 ns
+     - 2.46 ns
+     - 2.33 ns
+   * - clk_skew
+     - at most 0.5 ns
+     - 0.10 ns
+     - 0.35 ns
+   * - clk_current
+     - at most 60 uA
+     - 29.7 uA
+     - 36.7 uA
+   * - integ2_pm
+     - at least 60 degrees
+     - 94.2 degrees
+     - 90.3 degrees
+   * - cm_decay2, cm_settle2
+     - 0.4 to 0.6, 4 to 8 clocks
+     - 0.496, 5.46 clocks
+     - 0.452, 4.88 clocks
+   * - integ1_cm_clocked
+     - +-25 mV
+     - -14.4 mV
+     - -19.3 mV
+   * - supply_current
+     - at most 800 uA
+     - 406.8 uA
+     - 424.6 uA
+   * - function_typ, function
+     - at most 1 and 2 %FS
+     - 0.21, 0.31 %FS
+     - 0.77, 0.80 %FS
+   * - sndr after calibration (model)
+     - at least 60 dB
+     - 71.17 dB
+     - 71.33 dB
+
+No figure moved by more than its margin. The decision time nearly triples because CK, O1, O2, D
+and DB each carry 20 to 40 fF of wiring, against the 5 fF estimates. The skew grows because P1
+and P2 cross half the clock generator to their gap chains. The supply grows by the clock
+generator's wiring (7 uA) and the comparators' larger dither select. The stage-1 clocked common
+mode moved by -5 mV at every corner when the CMFB node's track moved to the middle of its
+channel, where it lost 10 fF to OUTP and 14 fF to VBP and gained 15 fF to VCM and VDD.
+
+The DC error of stage 2 against -E1 grew with the input. In the extraction, each Cs2 unit has
+about 15 fF between its plate nets and each Cf2 and Cd unit about 12 fF, so stage 2 weighs v1/a1
+about 1.4 % more than y1 (the model bench reads Cs2/Cf2 = 0.5017 and Cd21/Cf2 = 0.2474 from the
+extraction at tt). At +-0.5 FS that reads as 0.8 %FS of stage-2 DC error. In the output the same
+error leaks first-order-shaped E1 into the band, about 8e-10 FS² by a hand estimate for white E1,
+which the model carries, and the SNDR after calibration stays at 71.3 dB.

@@ -61,28 +61,29 @@ same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop
 calibration and ten seeds a case.
 
 The figures come from the sign-off run (`signoff run signoff/gleak.toml`) in the CI run of
-commit 94a22c7 on 2026-12-22, before the comparator was drawn, so both comparators in it are
-simulated from their schematic. It ran at the four corners, with three DC inputs for the
-modulator rows; the sign-off run of commit 48ad59e gave the same figures. doc/datasheet.rst holds every row with
-its margin and source, built by `make datasheet` from that run's record in doc/record.
+commit 707d4cc on 2026-12-22, with every leaf cell extracted, at the four corners, with three DC
+inputs for the modulator rows. doc/datasheet.rst holds every row with its margin and source,
+built by `make datasheet` from that run's record in doc/record, and doc/layout.rst compares the
+block figures with the run before the comparators, the clock generator and gleak_integ2 were
+drawn.
 
 | Row | Limit | Worst figure | Source | Runs |
 |---|---|---|---|---|
-| Stage-1 OTA DC gain, smallest 0.2 V chord over +-0.6 V | >= 42 dB | 43.94 dB at ff | extracted | four corners |
+| Stage-1 OTA DC gain, smallest 0.2 V chord over +-0.6 V | >= 42 dB | 44.82 dB at ff | extracted | four corners |
 | Stage-1 settling to 0.1 % of 0.5 V | <= 85 ns | 51.8 ns at ss | extracted | four corners |
 | Stage-1 phase margin | >= 60 deg | 88.4 deg at ff | extracted | four corners |
-| Stage-2 phase margin | >= 60 deg | 94.2 deg at ff | schematic | four corners |
-| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.64 us at tt | schematic, core extracted | four corners |
-| Active supply current | <= 800 uA | 406.8 uA | schematic, core extracted | tt, three inputs |
-| Power-down current, clock stopped | <= 10 uA | 0.013 uA | schematic, core extracted | ff |
-| DC error after calibration, typical | <= 1 %FS | 0.21 %FS at 0 FS | schematic, core extracted | tt, three inputs |
-| DC error after calibration | <= 2 %FS | 0.31 %FS at ff, 0 FS | schematic, core extracted | four corners, three inputs |
-| Model against transistors, stage-1 ones density | <= 2 %FS | 0 %FS | model against transistors | four corners, three inputs |
-| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.022 % | extracted | tt, 30 samples |
+| Stage-2 phase margin | >= 60 deg | 90.3 deg at ff | extracted | four corners |
+| Wake-up, bias and output common modes to 10 mV | <= 4 us | 1.64 us at tt | extracted | four corners |
+| Active supply current | <= 800 uA | 424.6 uA | extracted | tt, three inputs |
+| Power-down current, clock stopped | <= 10 uA | 0.012 uA | extracted | ff |
+| DC error after calibration, typical | <= 1 %FS | 0.77 %FS at -0.5 FS | extracted | tt, three inputs |
+| DC error after calibration | <= 2 %FS | 0.80 %FS at ff, -0.5 FS | extracted | four corners, three inputs |
+| Model against transistors, stage-1 ones density | <= 2 %FS | 0 %FS | model against extracted layout | four corners, three inputs |
+| Stage-1 capacitor ratio over mismatch, sigma/mean | <= 0.33 % | 0.017 % | extracted | tt, 30 samples |
 | Calibration length | <= 8192 clocks | 8192 clocks | RTL | four corners |
-| SNDR at -6 dBFS after calibration | >= 60 dB | 71.17 dB at ff | model | four corners, loop-input sweep, ten seeds |
-| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.17 dB at ff | model | four corners, loop-input sweep, ten seeds |
-| Lift by the correction at ss, stretch | >= 4 dB | 2.98 dB, missed | model | ss, worst of ten seeds |
+| SNDR at -6 dBFS after calibration | >= 60 dB | 71.33 dB at ss_cold | model | four corners, loop-input sweep, ten seeds |
+| SNDR at -6 dBFS after calibration, stretch | >= 64 dB | 71.33 dB at ss_cold | model | four corners, loop-input sweep, ten seeds |
+| Lift by the correction at ss, stretch | >= 4 dB | 2.90 dB, missed | model | ss, worst of ten seeds |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | RTL in Icarus | no corner |
 | Flow: route violations, setup and hold slack | 0, >= 0 ns, >= 0 ns | 0, 36.09 ns, 0.11 ns | OpenROAD, slow and fast Liberty with a 5 % derate | no corner |
 
@@ -95,40 +96,46 @@ Rows of the project's own, with the narrowest margins:
 
 | Row | Limit | Worst figure | Runs |
 |---|---|---|---|
-| Offset left after wake-up, zero input (model) | +-1 mV | -0.54 mV at ss_cold | four corners, loop-input sweep, ten seeds |
-| Share of calibrations with abs(k - mu) within max(0.25 mu, 8e-4) (model) | >= 0.9 | 1 (worst k at 0.65 of its bound, ss_cold) | four corners, 1,680 calibrations |
-| Transistors' CAL input against C0 of the offset estimate | +-5e-4 FS | -3.9e-4 FS at ff, -0.5 FS | tt, ss_cold, ff, +-0.5 FS |
-| Leak fitted to the transistors' v1 against the model's | +-25 % | -10.0 % at ss, -0.5 FS | four corners, three inputs |
-| Step-fit leak of the stage-1 deck against the model's | +-10 % | -7.6 % at ss_cold | four corners |
+| Offset left after wake-up, zero input (model) | +-1 mV | -0.36 mV at ss_cold | four corners, loop-input sweep, ten seeds |
+| Share of calibrations with abs(k - mu) within max(0.25 mu, 8e-4) (model) | >= 0.9 | 1 | four corners |
+| Transistors' CAL input against C0 of the offset estimate | +-5e-4 FS | 3.9e-4 FS at ss_cold, +0.5 FS | tt, ss_cold, ff, +-0.5 FS |
+| Leak fitted to the transistors' v1 against the model's | +-25 % | -11.5 % at ss, -0.5 FS | four corners, three inputs |
+| Step-fit leak of the stage-1 deck against the model's | +-10 % | -7.5 % at ss_cold | four corners |
 | g a1 fitted to the transistors' v1 against the model's | +-1 % | +0.06 % at ss, 0 FS | four corners, three inputs |
-| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.734 FS, 0.604 FS at ss_cold | four corners |
+| Largest v1 and v2 during calibration (model) | <= 0.75 FS, 0.7 FS | 0.720 FS, 0.598 FS at ss_cold | four corners |
 | Flip-flop misses in the modulator runs | 0 | 0 | four corners, three inputs |
-| Stage-1 gain at ff, 1.7 V, 105 C (extracted) | >= 42 dB | 43.24 dB | ff at 1.7 V |
-| Output common modes at ff, 1.9 V, -40 C, stage 1 and stage 2 | +-25 mV | +14.8 mV, +15.6 mV | ff at -40 C |
-| CMFB refresh, error ratio each clock after a charge step on CMC | 0.4 to 0.6 | 0.496 to 0.503 | four corners, both stages |
+| Stage-1 gain at ff, 1.7 V, 105 C | >= 42 dB | 43.75 dB | ff at 1.7 V |
+| Output common modes at ff, 1.9 V, -40 C, stage 1 and stage 2 | +-25 mV | +13.0 mV, +16.5 mV | ff at -40 C |
+| Stage-1 output common mode while integrating | +-25 mV | -19.3 mV at ss | four corners |
+| CMFB refresh, error ratio each clock after a charge step on CMC | 0.4 to 0.6 | 0.452 to 0.485 | four corners, both stages |
 | Currents into VCM, VCMI, VREFP, VREFN in power-down, RST high | +-0.1 uA | 0.0002 uA at ff | four corners |
 | Current into IBIAS and its level in power-down | 9.5 to 10.5 uA, <= 1 V | 10.12 uA, 0.83 V | four corners |
-| Stage-1 gain over mismatch, ff (extracted) | >= 42 dB | 42.48 dB | ff, 30 samples |
-| Stage-1 gain over mismatch, ss (extracted) | >= 42 dB | 41.02 dB, 2 of 30 below | ss, 30 samples, missed |
-| Stage-1 OTA input offset, mean and 3 sigma (extracted) | <= 3 mV | 17.2 mV (sigma 5.45 mV) | ff, 30 samples, missed |
-| Early phase ahead of its phase, ff at -40 C | >= 1 ns | 1.026 ns | ff, -40 C |
+| Comparator decision time for 1 mV | <= 5 ns | 2.81 ns at ss | four corners, three input common modes |
+| Comparator dither, each sign | 0.16 to 0.24 FS | 0.177 FS at ff | four corners |
+| Comparator kickback onto v1 at the strobe | <= 0.085 FS | 7.6e-5 FS at ss_cold | four corners |
+| Clock skew of a phase and its complement | <= 0.5 ns | 0.35 ns at ss_cold | four corners |
+| Stage-1 gain over mismatch, ff | >= 42 dB | 43.53 dB | ff, 30 samples |
+| Stage-1 gain over mismatch, ss | >= 42 dB | 41.52 dB, 4 of 30 below | ss, 30 samples, missed |
+| Stage-1 OTA input offset, mean and 3 sigma | <= 3 mV | 19.8 mV (sigma 6.30 mV) | ff, 30 samples, missed |
+| Early phase ahead of its phase, ff at -40 C | >= 1 ns | 1.051 ns | ff, -40 C |
 
+Every figure of these two tables comes from the extracted cells, except those marked model.
 The missed offset row, the gain over mismatch at ss and the lift stretch row are in
 signoff/pending with their reasons. The cases at the crossings of the ranges are met and held
 by rows (doc/crossings.rst). The wake-up takes the OTA's offset out of the output: over offsets
-to 3 sigma and beyond, at most 0.54 mV is left after the calibration. doc/calibration.rst gives
+to 3 sigma and beyond, at most 0.36 mV is left after the calibration. doc/calibration.rst gives
 the calibration figures at every corner, and doc/model.rst the model's parameters.
 
-The CI run (`.ci/run`) of commit 94a22c7 on a clean clone took 30.9 minutes (1855 s, 191 minutes
-of CPU) on 8 cores, over the 30 minutes aimed at (signoff/pending): 21.5 minutes for the benches
-of signoff/gleak.toml, 8.5 for its five planted faults, and the tests and the drawn core's
-configuration in the rest. The benches took 12 minutes in the CI run of commit 1e3af87, before
-the range repair's rows, the wider offset sweep and the flow's pin access were added. The cal
-bench takes about 9.5 minutes a corner, 410 to 430 calibrations and 60 to 62 tone runs. An
-earlier CI run of commit a6e3f64 was stopped 49 minutes in, because its Cf1 fault reran the cal
-bench at the four corners one after another; the fault now fails the a1 row of ratio1 instead.
-Machines of this kind differ by up to three times in speed: the CI run of 8c4b5dc took 61
-minutes on a slower one.
+The CI run (`.ci/run`) of commit 707d4cc on a clean clone took 41.7 minutes (2501 s, 247
+minutes of CPU) on 8 cores, over the 30 minutes aimed at (signoff/pending): 27.3 minutes for the
+benches of signoff/gleak.toml, 12.4 for its five planted faults, and the tests and the five
+analog configurations in the rest. The CI run of commit 94a22c7, before the comparators, the
+clock generator and gleak_integ2 were drawn, took 30.9 minutes. The twelve modulator runs take
+473 to 593 s each and set the time. At tt and 0 FS the run takes 98,422 timepoints against 95,934 before,
+with 7 % fewer iterations, and spends 342 s in matrix loads against 248 s, for the extracted
+capacitors of the three newly drawn cells. The kickback bench adds four runs. The cal bench takes about 9.5 minutes a corner, 410 to 430 calibrations and 60 to 62
+tone runs. Machines of this kind differ by up to three times in speed: the CI run of 8c4b5dc
+took 61 minutes on a slower one.
 
 ## Sign-off
 
