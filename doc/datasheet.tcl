@@ -193,6 +193,8 @@ proc datasheet::toml_value {text} {
 proc datasheet::read_config {path} {
     variable root
     set config [dict create specs {} corners {} drawn {}]
+    set library {}
+    set layouts [dict create]
     set section ""
     set entry {}
     set number 0
@@ -208,7 +210,8 @@ proc datasheet::read_config {path} {
             switch -- $section {
                 spec { dict lappend config specs [dict merge {min {} max {} unit {} corners {} at {} samples {} stretch false} $entry [list file $path]] }
                 corner { dict lappend config corners [dict get $entry name] }
-                cell { if {[dict exists $entry layout]} { dict lappend config drawn [dict get $entry name] } }
+                library { set library $entry }
+                cell { dict set layouts [dict get $entry name] [expr {[dict exists $entry layout] ? [dict get $entry layout] : ""}] }
             }
             set section $name
             set entry {}
@@ -228,6 +231,26 @@ proc datasheet::read_config {path} {
             continue
         }
         dict set entry $key $parsed
+    }
+
+    # a cell is drawn when its own layout, or else the library's, names a file
+    set names [expr {[dict exists $library cells] ? [dict get $library cells] : {}}]
+    foreach name [dict keys $layouts] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    foreach name $names {
+        if {[dict exists $layouts $name]} {
+            set layout [dict get $layouts $name]
+        } elseif {[dict exists $library layout]} {
+            set layout [dict get $library layout]
+        } else {
+            set layout ""
+        }
+        if {$layout ne ""} {
+            dict lappend config drawn $name
+        }
     }
     return $config
 }
@@ -665,8 +688,8 @@ simulated from its extraction) or from the schematic (at least one cell simulate
 with estimated wire loads)."
     set drawn [dict get $config drawn]
     if {$drawn ne ""} {
-        lappend lines "The drawn cells are [join $drawn { and }], and every bench that uses them simulates their\
-extraction (capacitance only)."
+        lappend lines "The cells simulated from their layout are [join $drawn {, }], and every bench that uses\
+them simulates their extraction (capacitance only)."
     }
     lappend lines ""
     set header {Row Limit Worst Margin Corners Source Status Run}

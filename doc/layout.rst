@@ -108,7 +108,8 @@ is the fringe between each Cf1 group's plates and so adds to Cf1 equally on both
 from SP to TAIL at the input pair. The CMFB control node CMC takes the middle track of its
 channel (the ``centred`` table), so that it couples 2.98 fF to OUTP and 2.95 fF to OUTM. On the
 first draw its track lay beside OUTP and the two were 12.9 fF and 2.9 fF, which turns a
-differential output into a common-mode error at the CMFB.
+differential output into a common-mode error at the CMFB (failure note "CMFB control node
+coupled to one output").
 
 Stage-2 integrator
 ------------------

@@ -123,7 +123,7 @@ proc test_whole_datasheet {} {
         "   * - dout\n     - out\n     - 20"
         "   * - VREFP, VREFN\n     - in\n     - 1.3 V, 0.5 V"
         "run of commit e3c599c, ``signoff run signoff/gleak.toml``"
-        "The drawn cells are gleak_integ1,"
+        "The cells simulated from their layout are gleak_integ1,"
     } {
         if {[string first $expected $text] < 0} {
             error "the datasheet lacks '$expected'"
@@ -230,5 +230,18 @@ proc test_plots_name_their_run {} {
         if {[string first $expected $text] < 0} {
             error "the plot section lacks '$expected'"
         }
+    }
+}
+
+proc test_library_layout_draws_every_cell {} {
+    set path [scratch_file datasheet_library.toml]
+    set fh [open $path w]
+    puts $fh "\[library\]\ncells = \[\"gleak_integ1\", \"gleak_comp\", \"gleak_bias\"\]"
+    puts $fh "layout = \"build/layout/{cell}.gds\"\n\n\[\[cell\]\]\nname = \"gleak_comp\"\nlayout = \"\""
+    puts $fh "\n\[\[cell\]\]\nname = \"sky130_fd_sc_hd__dfxtp_1\"\nlayout = \"kit.mag\""
+    close $fh
+    set drawn [dict get [datasheet::read_config $path] drawn]
+    if {$drawn ne {gleak_integ1 gleak_bias sky130_fd_sc_hd__dfxtp_1}} {
+        error "drawn cells read as '$drawn'"
     }
 }

@@ -91,3 +91,6 @@ whose figures come from the logs of the stock OpenROAD flow.
      - lvs of signoff/gleak_comp.toml
    * - comp_track_switch_ron
      - switch_ron at ss_cold and comp at tt and ff, on the extracted comparator
+   * - cmfb_node_coupling
+     - signoff extract of both integrators, then ota1_gain, integ1_loop, cm_step1, cm_step2 and
+       integ2_loop at tt, and the CI run of 707d4cc

@@ -61,8 +61,9 @@ same corner, and on the RTL of gleak_digital in Icarus, over a sweep of the loop
 calibration and ten seeds a case.
 
 The figures come from the sign-off run (`signoff run signoff/gleak.toml`) in the CI run of
-commit 707d4cc on 2026-12-22, with every leaf cell extracted, at the four corners, with three DC
-inputs for the modulator rows. doc/datasheet.rst holds every row with its margin and source,
+commit b008dd2 on 2026-12-22, with every leaf cell extracted, at the four corners, with three DC
+inputs for the modulator rows. The CI run of commit 707d4cc, whose netlists and benches are the
+same, gave every figure equal. doc/datasheet.rst holds every row with its margin and source,
 built by `make datasheet` from that run's record in doc/record, and doc/layout.rst compares the
 block figures with the run before the comparators, the clock generator and gleak_integ2 were
 drawn.
@@ -129,7 +130,8 @@ the calibration figures at every corner, and doc/model.rst the model's parameter
 The CI run (`.ci/run`) of commit 707d4cc on a clean clone took 41.7 minutes (2501 s, 247
 minutes of CPU) on 8 cores, over the 30 minutes aimed at (signoff/pending): 27.3 minutes for the
 benches of signoff/gleak.toml, 12.4 for its five planted faults, and the tests and the five
-analog configurations in the rest. The CI run of commit 94a22c7, before the comparators, the
+analog configurations in the rest. That of commit b008dd2 took 45.2 minutes (2710 s, 263
+minutes of CPU), 28.9 for the benches and 14.0 for the faults. The CI run of commit 94a22c7, before the comparators, the
 clock generator and gleak_integ2 were drawn, took 30.9 minutes. The twelve modulator runs take
 473 to 593 s each and set the time. At tt and 0 FS the run takes 98,422 timepoints against 95,934 before,
 with 7 % fewer iterations, and spends 342 s in matrix loads against 248 s, for the extracted
@@ -140,7 +142,7 @@ took 61 minutes on a slower one.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines
-(`signoff help`). Three configurations are signed off:
+(`signoff help`). Six configurations are signed off:
 
 | Configuration | Kind | What it holds |
 |---|---|---|
@@ -150,7 +152,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | signoff/gleak_comp.toml | analog | the same for gleak_comp, with its decision-time row |
 | signoff/gleak_clkgen.toml | analog | the same for gleak_clkgen, with its smallest non-overlap gap |
 | signoff/gleak_bias.toml | analog | the same for gleak_bias, with its wake-up row into copies of the gates it drives |
-| signoff/gleak_integ2.toml | analog | DRC, LVS and extraction of gleak_integ2 and gleak_bias, the stage-2 phase margin row on their extraction at four corners, and a planted layout fault |
 
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, which also lists every part of
@@ -211,7 +212,7 @@ and OpenROAD with the stock flow under `FLOW_HOME`, and gnuplot, with the SKY130
 | rtl | gleak_digital, the calibration engine |
 | tb | Icarus testbenches around the model: the logic bench, the reset test, the DC and calibration benches |
 | flow | the OpenROAD flow configuration, constraints and run script of gleak_digital |
-| layout | the Magic scripts that draw both integrators and the bias generator, and the plot script |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the Magic scripts that draw the five leaf cells, their shared procs (draw.tcl) and the plot script |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | tests of the measurement scripts, hand-written records in tests/cases, planted faults in tests/faults |
 | doc | design review record, design notes, the datasheet and the sign-off record it is built from |

@@ -41,7 +41,7 @@
 | Comparator decision time from the strobe for 1 mV either side of its threshold, D or DB at VDD/2 with 50 fF, at input common modes of VCM and 25 mV either side, the range held for the integrator outputs | at most 5 | 2.8079 | ns | ss vic=0.925 | 1.7416 | 2.8079 | met |
 | Threshold shift with DEN and DITH high, strobe 1.5 ns after P1E falls, signed so that a shift of the wrong sense is negative | at least 0.16, at most 0.24 | 0.18072 | FS | ff | 0.18072 | 0.20233 | met |
 | Magnitude of the threshold shift with DEN high and DITH low, strobe 1.5 ns after P1E falls, negative when the shift has the wrong sense | at least 0.16, at most 0.24 | 0.17725 | FS | ff | 0.17725 | 0.19757 | met |
-| Threshold with DEN low, schematic. The loop takes a static threshold as an offset of v1, so 0.01 FS (8 mV) costs little of its range, and it still catches an unequal load or dither plate on one side, which a symmetric schematic would otherwise hide | at least -0.01, at most 0.01 | -0.0030212 | FS | ff | -0.0030212 | -0.00082397 | met |
+| Threshold with DEN low, without mismatch. The loop takes a static threshold as an offset of v1, so 0.01 FS (8 mV) costs little of its range, and it still catches an unequal load or dither plate on one side of the drawn cell, which mismatch would otherwise hide | at least -0.01, at most 0.01 | -0.0030212 | FS | ff | -0.0030212 | -0.00082397 | met |
 | Comparator-1 threshold with DEN low over mismatch, mean and 3 sigma. The loop takes it as an offset of v1, which spans 0.75 FS in conversion against about 1 FS that the stage-1 OTA swings at ss_cold, so 0.025 FS (20 mV) spends a tenth of that headroom | at least -0.025, at most 0.025 | -0.015856 | FS | tt, 3sigma of 30 samples | -0.015856 | 0.012121 | met |
 | Threshold shift with DEN and DITH high over mismatch, every sample, since one comparator with too small a dither leaves k unobserved | at least 0.16, at most 0.24 | 0.19116 | FS | tt sample 15 | 0.19116 | 0.19903 | met |
 | Magnitude of the threshold shift with DEN high and DITH low over mismatch, every sample | at least 0.16, at most 0.24 | 0.18878 | FS | tt sample 29 | 0.18878 | 0.19519 | met |
