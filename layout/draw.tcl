@@ -119,19 +119,7 @@ proc mos_geometry {shapes} {
             error "gate contact on top; give this device one finger a piece"
         }
     }
-    set ring {}
-    foreach layer {psubdiffcont nsubdiffcont} {
-        if {[dict exists $shapes $layer]} {
-            set ring [dict get $shapes $layer]
-        }
-    }
-    set left 1e9
-    set bottom 1e9
-    foreach rect $ring {
-        lassign $rect x1 y1 x2 y2
-        if {$x1 < $left} {set left $x1; set corner_x [expr {($x1 + $x2) / 2.0}]}
-        if {$y1 < $bottom} {set bottom $y1; set corner_y [expr {($y1 + $y2) / 2.0}]}
-    }
+    lassign [ring_corner $shapes] corner_x corner_y
     return [list [lsort -real -index 0 $stripes] [lsort -real -index 0 $gates] $corner_x $corner_y]
 }
 
