@@ -50,7 +50,7 @@ of its own. The flip-flops have a supply of their own, so that the supply curren
      - settle_us
      - gleak_bias alone, each output loaded by MOS capacitors that copy the gates it drives in
        the modulator (full channel under each gate, so the load errs high), from EN rising
-     - 2 s (signoff/gleak_bias.toml)
+     - 2 s in signoff/gleak_bias.toml, CI run of 707d4cc
    * - kickback
      - kickback_fs, kickback_left_fs
      - two equal stage-1 integrators with the real clock generator, each read by its own

@@ -58,6 +58,10 @@ spines with an empty slot either side. Each device carries the generator's tap r
 VSS for NMOS and to VDD (or the input pair's TAIL) for PMOS, so no cell needs an outside tap and
 VSS is each cell's only ground.
 
+The wiring and coupling figures in the sections below are extracted capacitance, from
+``signoff extract`` of each configuration on the tree of commit 66c45c5, whose five layouts equal
+those of the CI run of commit b5a9e05 (the .mag files compared, timestamps aside).
+
 Stage-1 integrator
 ------------------
 
@@ -180,10 +184,9 @@ The summing nodes are shielded as in stage 1. In the extraction, SP and SM carry
 wiring each, of which 47.5 fF lies beside the Cf2 plates (4.6 % of Cf2, equal on both sides) and
 65 fF goes to VSS. Their largest coupling to another signal net is 2.1 fF (SP to TAIL at the
 input pair) and 1.9 fF (SM to TM), and all clock and logic nets together reach SP with 0.33 fF
-and SM with 0.15 fF. The model bench reads the stage-2 gain from the extracted capacitors as
-0.5017 at tt. CMC carries about 70 fF, of which 19 fF goes to VBP, whose track lies beside it
-under the top sources. Its track runs in the middle of its channel, so that it couples 2.0 fF to
-OUTP and 1.7 fF to OUTM.
+and SM with 0.15 fF. The model's stage-2 deck fits Cs2/Cf2 = 0.5017 on the extraction at tt
+(modulator bench, CI run of b5a9e05). CMC carries 78 fF, of which 7.3 fF goes to VBP. Its track
+runs in the middle of its channel, so that it couples 2.0 fF to OUTP and 1.7 fF to OUTM.
 
 Comparator
 ----------
@@ -243,8 +246,8 @@ the drawn wiring"). The track switches grew from 0.42 um to 1.2 um, because the 
 drawn wiring made their Ron C 6.7 ns at ss_cold (failure note "Comparator track switches too slow
 for the drawn hold node").
 
-From ``signoff extract signoff/gleak_comp.toml gleak_comp``, the cell carries 992 fF of wiring.
-HP and HM carry 30.4 and 31.4 fF, AN and AP 17.0 and 16.7 fF, and O1 and O2 40.7 and 38.7 fF,
+The cell carries 992 fF of wiring.
+HP and HM carry 30.8 and 31.8 fF, AN and AP 17.0 and 16.7 fF, and O1 and O2 40.7 and 38.7 fF,
 mostly to VSS through the shields. The largest coupling onto any of these nodes from another
 signal is 3.9 fF, from TAIL to AP (3.5 fF to AN), and no clock or logic net couples more than
 0.35 fF onto them.
@@ -295,7 +298,8 @@ STRB. P1 and P2 cross half the cell to their gap chains and carry 36 fF of wirin
 22 fF on the other outputs.
 
 The delay inverters' lengths were set on the extraction, so the schematic alone, without the
-wiring, runs fast (gaps of 1.58 ns and early phases of 0.83 ns at tt). Every bench simulates the
+wiring, runs fast (gaps of 1.58 ns and early phases of 0.83 ns at tt, in a schematic run of the
+clkgen bench on commit 8dddad0). Every bench simulates the
 extraction. The schematic no longer carries the 100 fF trunk estimates on its nine outputs. The
 clkgen bench adds them as ideal capacitors beside its kit MIM loads, and gleak_mod carries them
 on the nine trunks, until the top level is drawn.
@@ -336,8 +340,8 @@ on VDD for PMOS, so the cell needs no outside tap and VSS is its only ground. Th
 labelled on their metal2 spines in the top cell.
 
 The schematic no longer carries estimated wire loads, since the drawn cell has real ones. The
-extraction gives each bias output 20 to 32 fF of wiring in all (VBN 19.6, VBNC 32.3, VBP 28.1,
-VBPC 28.7 fF, from ``signoff extract``), against the 5 fF that the schematic used to estimate.
+extraction gives each bias output 20 to 33 fF of wiring in all (VBN 20.5, VBNC 33.2, VBP 31.4,
+VBPC 30.0 fF), against the 5 fF that the schematic used to estimate.
 The routing was not compacted to bring this down.
 
 .. image:: gleak_bias_layout.png
@@ -466,7 +470,8 @@ channel, where it lost 10 fF to OUTP and 14 fF to VBP and gained 15 fF to VCM an
 
 The DC error of stage 2 against -E1 grew with the input. In the extraction, each Cs2 unit has
 about 15 fF between its plate nets and each Cf2 and Cd unit about 12 fF, so stage 2 weighs v1/a1
-about 1.4 % more than y1 (the model bench reads Cs2/Cf2 = 0.5017 and Cd21/Cf2 = 0.2474 from the
-extraction at tt). At +-0.5 FS that reads as 0.8 %FS of stage-2 DC error. In the output the same
-error leaks first-order-shaped E1 into the band, about 8e-10 FS² by a hand estimate for white E1,
-which the model carries, and the SNDR after calibration stays at 71.3 dB.
+about 1.4 % more than y1 (the model's stage-2 deck fits Cs2/Cf2 = 0.5017 and Cd21/Cf2 = 0.2474 on
+the extraction at tt in the modulator bench of the same run). At +-0.5 FS that reads as 0.8 %FS
+of stage-2 DC error. In the output the same error leaks first-order-shaped E1 into the band,
+about 8e-10 FS² by a hand estimate for white E1, which the model carries, and the SNDR after
+calibration stays at 71.3 dB.
